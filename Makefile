@@ -6,13 +6,19 @@ PDK_ROOT ?= /opt/pdk
 CELLS   := inbuf srn curamp cmfb bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN   := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUTS := $(DRAWN:%=build/layout/%.mag)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON  ?= python3
+comma   := ,
+empty   :=
+space   := $(empty) $(empty)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ci setup netlists test pytest signoff clean
+.PHONY: all ci setup netlists layout layout-plots headroom crossings test pytest signoff clean
 
-all: netlists
+all: netlists layout
 
 ci: test
 
@@ -25,6 +31,20 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@
 
+# Magic reads any stale view of the same name from its folder, so each script
+# runs in build/layout and starts from an empty cell
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null
+	@test -s $@
+
+# doc/layout_CELL.png from the GDS that signoff extract writes
+layout-plots: netlists layout
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	klayout -zz -r doc/layout_png.py -rd cells=$(subst $(space),$(comma),$(DRAWN))
+
 # Python packages of the measurement code and its tests
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -36,7 +56,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists
+signoff: setup netlists layout
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
@@ -45,6 +65,16 @@ signoff: setup netlists
 	  table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
 	  test -f $$table && cat $$table || { echo "no table from $$config"; status=1; }; \
 	done; exit $$status
+
+# Records outside CI: least saturation margin of every device over a 2 Vpp
+# cycle, and the block testbenches at the range crossings
+headroom: netlists
+	$(PYTHON) -m rumba.headroom
+
+CROSSING_BENCHES := buffer switch_arm amp_loop amp_hd3 startup pdown_held latch
+
+crossings: netlists
+	$(PYTHON) -m rumba.crossing $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build

@@ -3,14 +3,17 @@
 * buffer.sp   testbench of the inbuf follower pair
 * ==============================================================================
 
-.param ibias = 50u
-
 * ------------------------------------------------------------------------------
 * Supplies, bias and inputs
 * ------------------------------------------------------------------------------
 vdd  vdd  0  {vdd}
 ven  en   0  {vdd}
-iib  0    ib {ibias}
+
+* The bias line comes from the bias cell, so it follows the corner as in the
+* macro. The other two lines end in their mirror diodes.
+xbias en   ib   iamp icmfb vdd 0 bias
+xdamp iamp iamp 0 0 sg13_hv_nmos w=3u l=3u ng=1
+xdcm  icmfb icmfb 0 0 sg13_hv_nmos w=4u l=1u ng=1
 
 vcm  cm    0    0.9
 vip  inp0  cm   dc 0 ac 0.5     sin(0 0.5 5meg)

@@ -33,14 +33,14 @@ va0     a0   a0e sin(0 {peak0} {fsig})
 eo0     o0e  0 vsum 0 1
 vo0     o0   o0e sin(0 {-peakrf} {fsig})
 es0     s0   0 vsum 0 1
-x0      a0 s0 o0 0 0 0 0 0 0 0 0 0 vdd 0 srn
+x0      a0 s0 o0 0 0 0 0 0 0 0 0 0 vdd vdd 0 srn
 
 ea9     a9e  0 vsum 0 1
 va9     a9   a9e sin(0 {peak9} {fsig})
 eo9     o9e  0 vsum 0 1
 vo9     o9   o9e sin(0 {-peakrf} {fsig})
 es9     s9   0 vsum 0 1
-x9      a9 s9 o9 on on on on on on on on on vdd 0 srn
+x9      a9 s9 o9 on on on on on on on on on vdd vdd 0 srn
 
 * ==============================================================================
 * Gain quantisation
@@ -63,7 +63,7 @@ vq5     q5   0 {code >= 6 ? vdd : 0}
 vq6     q6   0 {code >= 7 ? vdd : 0}
 vq7     q7   0 {code >= 8 ? vdd : 0}
 vq8     q8   0 {code >= 9 ? vdd : 0}
-xq      aq sq oq q0 q1 q2 q3 q4 q5 q6 q7 q8 vdd 0 srn
+xq      aq sq oq q0 q1 q2 q3 q4 q5 q6 q7 q8 vdd vdd 0 srn
 
 * Coherent record: 8 periods at a fixed 0.5 ns step after 4 periods of settling.
 * reltol=1e-6 stops with "timestep too small" at the code edge, so 1e-5 is used

@@ -31,13 +31,15 @@ C {lab_pin.sym} 940 80 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 980 110 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 980 80 0 1 {name=l8 lab=vss}
 T {enable inverter} 1030 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 80 0 0 {name=MB0 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 80 0 0 {name=MB0 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 50 0 1 {name=l9 lab=ib}
 C {lab_pin.sym} 1540 80 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 1580 110 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1580 80 0 1 {name=l12 lab=vss}
-T {50 uA in, unit of the tails} 1630 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2160 80 0 0 {name=MB1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {50 uA in, unit of the tails.
+Wide for a low Vdsat in the tails
+at ss, 85 C and 3.0 V} 1630 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 80 0 0 {name=MB1 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 50 0 1 {name=l13 lab=vbp}
 C {lab_pin.sym} 2140 80 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 2180 110 0 1 {name=l15 lab=vss}
@@ -83,19 +85,19 @@ C {sg13g2_pr/rppd.sym} 960 1020 0 0 {name=RSN w=1e-6 l=110e-6 model=rppd body=vs
 C {lab_pin.sym} 960 990 0 1 {name=l39 lab=outn}
 C {lab_pin.sym} 960 1050 0 1 {name=l40 lab=cm}
 T {29 kohm sense} 1030 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1020 0 0 {name=MOA l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1020 0 0 {name=MOA l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 990 0 1 {name=l41 lab=oa}
 C {lab_pin.sym} 1540 1020 0 0 {name=l42 lab=cm}
 C {lab_pin.sym} 1580 1050 0 1 {name=l43 lab=to}
 C {lab_pin.sym} 1580 1020 0 1 {name=l44 lab=vss}
 T {pair, 12 uA each} 1630 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2160 1020 0 0 {name=MOB l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 1020 0 0 {name=MOB l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 990 0 1 {name=l45 lab=vco}
 C {lab_pin.sym} 2140 1020 0 0 {name=l46 lab=vocm}
 C {lab_pin.sym} 2180 1050 0 1 {name=l47 lab=to}
 C {lab_pin.sym} 2180 1020 0 1 {name=l48 lab=vss}
 T {pair, 12 uA each} 2230 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 1240 0 0 {name=MOT l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 1240 0 0 {name=MOT l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1210 0 1 {name=l49 lab=to}
 C {lab_pin.sym} 340 1240 0 0 {name=l50 lab=ib}
 C {lab_pin.sym} 380 1270 0 1 {name=l51 lab=vss}
@@ -148,7 +150,7 @@ C {lab_pin.sym} 940 1820 0 0 {name=l80 lab=vrz}
 C {lab_pin.sym} 980 1850 0 1 {name=l81 lab=tz}
 C {lab_pin.sym} 980 1820 0 1 {name=l82 lab=vss}
 T {reference side, twice MZA1, pulls vcz down on a low Z} 1030 1770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1820 0 0 {name=MZT l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1820 0 0 {name=MZT l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1790 0 1 {name=l83 lab=tz}
 C {lab_pin.sym} 1540 1820 0 0 {name=l84 lab=ib}
 C {lab_pin.sym} 1580 1850 0 1 {name=l85 lab=vss}

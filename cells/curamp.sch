@@ -69,18 +69,20 @@ C {lab_pin.sym} 2140 300 0 0 {name=l30 lab=vbp}
 C {lab_pin.sym} 2180 270 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 2180 300 0 1 {name=l32 lab=vdd}
 T {25 uA into MB6} 2230 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 520 0 0 {name=MB6 l=6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 520 0 0 {name=MB6 l=6u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 490 0 1 {name=l33 lab=vcn}
 C {lab_pin.sym} 340 520 0 0 {name=l34 lab=vcn}
 C {lab_pin.sym} 380 550 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 380 520 0 1 {name=l36 lab=vss}
-T {vcn about 1.85 V, 0.7 V across M4} 430 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 520 0 0 {name=MB7 l=3u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {vcn about 1.8 V, 0.65 V across M4,
+wide enough for the Z cascode at ff_hot and 3.0 V} 430 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 520 0 0 {name=MB7 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 490 0 1 {name=l37 lab=vcp}
-C {lab_pin.sym} 940 520 0 0 {name=l38 lab=ib}
+C {lab_pin.sym} 940 520 0 0 {name=l38 lab=vbt}
 C {lab_pin.sym} 980 550 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 980 520 0 1 {name=l40 lab=vss}
-T {25 uA out of MB8} 1030 470 0 0 0.2 0.2 {}
+T {25 uA out of MB8, a copy of MB4 on vbt.
+On the ib line its Vdsat reached 0.9 V at ss with bcs resistors.} 1030 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 520 0 0 {name=MB8 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 550 0 1 {name=l41 lab=vcp}
 C {lab_pin.sym} 1540 520 0 0 {name=l42 lab=vcp}

@@ -19,14 +19,16 @@ C {iopin.sym} 0 -10 0 0 {name=p9 lab=vss}
 T {----------------------------------------
 Bias mirrors
 ----------------------------------------} 240 -360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -250 0 0 {name=MIB l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -250 0 0 {name=MIB l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -280 0 1 {name=l1 lab=ref_tail}
 C {lab_pin.sym} 320 -220 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 280 -250 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 320 -250 0 1 {name=l4 lab=vss}
 T {bias diode, 50 uA;
-sinks are 47:4} 240 -205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 -250 0 0 {name=MIBC l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+sinks are 94:8, at a low
+density so that their Vdsat
+leaves room for the cascode} 240 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 -250 0 0 {name=MIBC l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -280 0 1 {name=l5 lab=ib}
 C {lab_pin.sym} 580 -220 0 1 {name=l6 lab=ref_tail}
 C {lab_pin.sym} 540 -250 0 0 {name=l7 lab=vbc}
@@ -34,7 +36,7 @@ C {lab_pin.sym} 580 -250 0 1 {name=l8 lab=vss}
 T {cascode copy, holds
 the diode Vds at
 the sinks'} 500 -205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 -250 0 0 {name=MNB l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 -250 0 0 {name=MNB l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 -280 0 1 {name=l9 lab=vbp}
 C {lab_pin.sym} 840 -220 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 800 -250 0 0 {name=l11 lab=ib}
@@ -56,13 +58,16 @@ C {lab_pin.sym} 580 -60 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 540 -30 0 0 {name=l23 lab=vbp}
 C {lab_pin.sym} 580 -30 0 1 {name=l24 lab=vdd}
 T {26 uA for vbc} 500 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 -30 0 0 {name=MBC l=1u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 -30 0 0 {name=MBC l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 -60 0 1 {name=l25 lab=vbc}
 C {lab_pin.sym} 840 0 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 800 -30 0 0 {name=l27 lab=vbc}
 C {lab_pin.sym} 840 -30 0 1 {name=l28 lab=vss}
-T {vbc 1.2 V, sinks
-at 0.22 V of Vds} 760 15 0 0 0.2 0.2 {}
+T {vbc sets the sinks' Vds
+at 0.2 V (ss_cold) to 0.35 V
+(ff_hot), the window
+between the sinks and
+the follower drain} 760 15 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 -30 0 0 {name=CVBP model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 -60 0 1 {name=l29 lab=vbp}
 C {lab_pin.sym} 1080 0 0 1 {name=l30 lab=vdd}
@@ -155,6 +160,12 @@ C {lab_pin.sym} 3180 0 0 1 {name=l78 lab=vcmi}
 C {lab_pin.sym} 3140 -30 0 0 {name=l79 lab=en}
 C {lab_pin.sym} 3180 -30 0 1 {name=l80 lab=vss}
 T {cut in power-down} 3100 15 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -30 0 0 {name=MHLD l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 -60 0 1 {name=l300 lab=vdd}
+C {lab_pin.sym} 3420 0 0 1 {name=l301 lab=vcmi}
+C {lab_pin.sym} 3380 -30 0 0 {name=l302 lab=en}
+C {lab_pin.sym} 3420 -30 0 1 {name=l303 lab=vdd}
+T {vcmi to vdd in power-down, so M1 of curamp stays off under a held output} 3340 15 0 0 0.2 0.2 {}
 T {----------------------------------------
 Follower, inp to ap
 ----------------------------------------} 240 240 0 0 0.25 0.25 {}
@@ -173,15 +184,16 @@ C {lab_pin.sym} 620 350 0 1 {name=l88 lab=ap}
 T {follower, fixed at
 0.6 mA, replicated
 by M1 in curamp} 540 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 350 0 0 {name=MCP l=0.5u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 350 0 0 {name=MCP l=0.5u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 320 0 1 {name=l89 lab=drain_p}
 C {lab_pin.sym} 920 380 0 1 {name=l90 lab=sink_p}
 C {lab_pin.sym} 880 350 0 0 {name=l91 lab=vbc}
 C {lab_pin.sym} 920 350 0 1 {name=l92 lab=vss}
 T {cascode, raises the
-follower-drain
-resistance} 840 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 590 0 0 {name=MKP l=1u w=470u ng=47 m=1 model=sg13_hv_nmos spiceprefix=X}
+follower-drain resistance.
+Wider moves the follower
+pole and Zout at 100 MHz.} 840 395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 590 0 0 {name=MKP l=1u w=940u ng=94 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 560 0 1 {name=l93 lab=sink_p}
 C {lab_pin.sym} 920 620 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 880 590 0 0 {name=l95 lab=ib}
@@ -223,13 +235,13 @@ The mirror adds vap/33k
 to the follower current
 to cancel its gds, which
 alone costs 0.05 dB.} 1740 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 350 0 0 {name=MDP l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 350 0 0 {name=MDP l=1u w=60u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 320 0 1 {name=l111 lab=trim_p}
 C {lab_pin.sym} 2120 380 0 1 {name=l112 lab=vss}
 C {lab_pin.sym} 2080 350 0 0 {name=l113 lab=trim_p}
 C {lab_pin.sym} 2120 350 0 1 {name=l114 lab=vss}
 T {trim mirror in} 2040 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 590 0 0 {name=MOP l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 590 0 0 {name=MOP l=1u w=60u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 560 0 1 {name=l115 lab=sink_p}
 C {lab_pin.sym} 2120 620 0 1 {name=l116 lab=vss}
 C {lab_pin.sym} 2080 590 0 0 {name=l117 lab=trim_p}
@@ -262,15 +274,16 @@ C {lab_pin.sym} 620 970 0 1 {name=l130 lab=an}
 T {follower, fixed at
 0.6 mA, replicated
 by M1 in curamp} 540 1015 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 970 0 0 {name=MCN l=0.5u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 970 0 0 {name=MCN l=0.5u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 940 0 1 {name=l131 lab=drain_n}
 C {lab_pin.sym} 920 1000 0 1 {name=l132 lab=sink_n}
 C {lab_pin.sym} 880 970 0 0 {name=l133 lab=vbc}
 C {lab_pin.sym} 920 970 0 1 {name=l134 lab=vss}
 T {cascode, raises the
-follower-drain
-resistance} 840 1015 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1210 0 0 {name=MKN l=1u w=470u ng=47 m=1 model=sg13_hv_nmos spiceprefix=X}
+follower-drain resistance.
+Wider moves the follower
+pole and Zout at 100 MHz.} 840 1015 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1210 0 0 {name=MKN l=1u w=940u ng=94 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1180 0 1 {name=l135 lab=sink_n}
 C {lab_pin.sym} 920 1240 0 1 {name=l136 lab=vss}
 C {lab_pin.sym} 880 1210 0 0 {name=l137 lab=ib}
@@ -312,13 +325,13 @@ The mirror adds vap/33k
 to the follower current
 to cancel its gds, which
 alone costs 0.05 dB.} 1740 1015 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 970 0 0 {name=MDN l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 970 0 0 {name=MDN l=1u w=60u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 940 0 1 {name=l153 lab=trim_n}
 C {lab_pin.sym} 2120 1000 0 1 {name=l154 lab=vss}
 C {lab_pin.sym} 2080 970 0 0 {name=l155 lab=trim_n}
 C {lab_pin.sym} 2120 970 0 1 {name=l156 lab=vss}
 T {trim mirror in} 2040 1015 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1210 0 0 {name=MON l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1210 0 0 {name=MON l=1u w=60u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1180 0 1 {name=l157 lab=sink_n}
 C {lab_pin.sym} 2120 1240 0 1 {name=l158 lab=vss}
 C {lab_pin.sym} 2080 1210 0 0 {name=l159 lab=trim_n}

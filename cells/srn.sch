@@ -19,6 +19,7 @@ C {ipin.sym} 0 -80 0 0 {name=p9 lab=g5}
 C {ipin.sym} 0 -40 0 0 {name=p10 lab=g6}
 C {ipin.sym} 0 0 0 0 {name=p11 lab=g7}
 C {ipin.sym} 0 40 0 0 {name=p12 lab=g8}
+C {ipin.sym} 0 60 0 0 {name=p15 lab=en}
 C {iopin.sym} 0 80 0 0 {name=p13 lab=vdd}
 C {iopin.sym} 0 120 0 0 {name=p14 lab=vss}
 T {feedback and base arms} 300 -200 0 0 0.3 0.3 {}
@@ -34,7 +35,7 @@ C {lab_pin.sym} 400 30 0 1 {name=l2 lab=rf[1:12],midf}
 T {13 units, 4 kohm with MF} 420 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=MF l=0.45u w=80u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l3 lab=midf}
-C {lab_pin.sym} 380 300 0 0 {name=l4 lab=vss}
+C {lab_pin.sym} 380 300 0 0 {name=l4 lab=gatef}
 C {lab_pin.sym} 420 330 0 1 {name=l5 lab=s}
 C {lab_pin.sym} 420 300 0 1 {name=l6 lab=vdd}
 T {Volterra minimum width at 3.6 V and the S level of ff_hot} 440 240 0 0 0.2 0.2 {}
@@ -44,7 +45,7 @@ C {lab_pin.sym} 920 30 0 1 {name=l8 lab=r0[1:12],mid0}
 T {13 units, 0 dB with RF} 940 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 300 0 0 {name=M0 l=0.45u w=80u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 270 0 1 {name=l9 lab=mid0}
-C {lab_pin.sym} 900 300 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} 900 300 0 0 {name=l10 lab=gatef}
 C {lab_pin.sym} 940 330 0 1 {name=l11 lab=s}
 C {lab_pin.sym} 940 300 0 1 {name=l12 lab=vdd}
 T {as MF} 960 240 0 0 0.2 0.2 {}
@@ -249,3 +250,15 @@ C {lab_pin.sym} 5620 750 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 5620 720 0 1 {name=l140 lab=vss}
 T {small, code is static} 5640 560 0 0 0.2 0.2 {}
 T {small, code is static} 5640 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=MPF l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 380 600 0 0 {name=l142 lab=en}
+C {lab_pin.sym} 420 630 0 1 {name=l143 lab=gatef}
+C {lab_pin.sym} 420 600 0 1 {name=l144 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 720 0 0 {name=MNF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 690 0 1 {name=l145 lab=gatef}
+C {lab_pin.sym} 380 720 0 0 {name=l146 lab=en}
+C {lab_pin.sym} 420 750 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 420 720 0 1 {name=l148 lab=vss}
+T {MF and M0 open in power-down, so a held output or input sees no path to S} 440 540 0 0 0.2 0.2 {}
+T {1u pulls 0.36 pF of switch gates down in about 10 ns at wake-up} 440 660 0 0 0.2 0.2 {}

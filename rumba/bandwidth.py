@@ -36,6 +36,19 @@ def corner_frequency(frequency, gain_db, reference_hz, drop_db=3.0):
     return float(10 ** (x0 + (target - y0) * (x1 - x0) / (y1 - y0)))
 
 
+def passband(frequency, gain_db, reference_hz, edge_hz):
+    """Deepest droop below the reference gain up to edge_hz, and highest peak above edge_hz, in dB."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if not frequency[0] <= reference_hz < edge_hz < frequency[-1]:
+        raise MeasureError(f"reference {reference_hz:g} Hz and edge {edge_hz:g} Hz must lie inside the sweep, in order")
+    reference = float(np.interp(math.log10(reference_hz), np.log10(frequency), gain_db))
+    inside = (frequency >= reference_hz) & (frequency <= edge_hz)
+    above = frequency > edge_hz
+    return {"droop_db": reference - float(np.min(gain_db[inside])),
+            "peak_db": float(np.max(gain_db[above])) - reference}
+
+
 def over_codes(bandwidths):
     """Lowest bandwidth, the code that has it, and the max/min spread."""
     if not bandwidths:
@@ -51,13 +64,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rumba.bandwidth")
     parser.add_argument("files", nargs="+", help="wrdata of frequency and gain in dB, codes in order")
     parser.add_argument("--reference", type=float, default=1e6)
+    parser.add_argument("--edge", type=float, default=40e6, help="end of the passband for the droop")
     parser.add_argument("--prefix", default="")
     args = parser.parse_args(argv)
     try:
-        found = []
+        found, shapes = [], []
         for path in args.files:
             frequency, gains, _ = read_wrdata(path)
-            found += [corner_frequency(frequency, gains[:, column], args.reference) for column in range(gains.shape[1])]
+            for column in range(gains.shape[1]):
+                found.append(corner_frequency(frequency, gains[:, column], args.reference))
+                shapes.append(passband(frequency, gains[:, column], args.reference, args.edge))
         worst = over_codes(found)
     except MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)
@@ -67,6 +83,10 @@ def main(argv=None):
     print(f"{args.prefix}bw_min_mhz = {worst['bw_min'] / 1e6:.6g}")
     print(f"{args.prefix}bw_min_code = {worst['code_min']}")
     print(f"{args.prefix}bw_spread = {worst['bw_spread']:.6g}")
+    for key in ("droop_db", "peak_db"):
+        code = max(range(len(shapes)), key=lambda index: shapes[index][key])
+        print(f"{args.prefix}{key[:-3]}_max_db = {shapes[code][key]:.6g}")
+        print(f"{args.prefix}{key[:-3]}_max_code = {code}")
     return 0
 
 

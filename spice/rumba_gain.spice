@@ -19,8 +19,8 @@ xbias   en ibuf iamp icmfb vdd vss bias
 xbuf    inp inn ap an vcmi en ibuf vdd vss inbuf
 
 * gain networks, Rf crossed
-xsrnp   ap sp outn g0 g1 g2 g3 g4 g5 g6 g7 g8 vdd vss srn
-xsrnn   an sn outp g0 g1 g2 g3 g4 g5 g6 g7 g8 vdd vss srn
+xsrnp   ap sp outn g0 g1 g2 g3 g4 g5 g6 g7 g8 en vdd vss srn
+xsrnn   an sn outp g0 g1 g2 g3 g4 g5 g6 g7 g8 en vdd vss srn
 
 * current amplifier and CMFB
 xamp    sp sn outp outn vcmi vocm en iamp icmfb vdd vss

@@ -39,6 +39,32 @@ def test_reference_outside_sweep():
         bandwidth.corner_frequency(FREQUENCY, one_pole(50e6), 10e3)
 
 
+def shaped(dip_db, peak_db):
+    """Flat 6 dB response with a dip centred on 30 MHz and a peak on 120 MHz."""
+    octaves = np.log2(FREQUENCY)
+    return (6.0 - dip_db * np.exp(-((octaves - np.log2(30e6)) / 0.5) ** 2)
+            + peak_db * np.exp(-((octaves - np.log2(120e6)) / 0.5) ** 2))
+
+
+def test_passband_droop_and_peak():
+    found = bandwidth.passband(FREQUENCY, shaped(1.2, 1.5), 1e6, 40e6)
+    assert found["droop_db"] == pytest.approx(1.2, abs=0.02)
+    assert found["peak_db"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_passband_signs():
+    # A response that rises in band has no droop, and one that falls has a negative peak
+    assert bandwidth.passband(FREQUENCY, shaped(-0.5, 0.0), 1e6, 40e6)["droop_db"] == pytest.approx(0.0, abs=1e-9)
+    assert bandwidth.passband(FREQUENCY, one_pole(50e6), 1e6, 40e6)["peak_db"] < -2.0
+
+
+def test_passband_edge_outside_sweep():
+    with pytest.raises(MeasureError):
+        bandwidth.passband(FREQUENCY, shaped(1.0, 1.0), 1e6, 5e9)
+    with pytest.raises(MeasureError):
+        bandwidth.passband(FREQUENCY, shaped(1.0, 1.0), 50e6, 40e6)
+
+
 def test_worst_code_both_orders():
     found = bandwidth.over_codes([60e6, 45e6, 50e6])
     assert found["bw_min"] == 45e6 and found["code_min"] == 1
@@ -67,6 +93,20 @@ def test_cli_files_in_code_order(tmp_path, capsys):
     assert float(printed["bw_min_mhz"]) == pytest.approx(55, rel=0.005)
     assert int(printed["bw_min_code"]) == 1
     assert float(printed["bw_spread"]) == pytest.approx(70 / 55, rel=0.01)
+
+
+def test_cli_worst_droop_and_peak_both_orders(tmp_path, capsys):
+    for order, shapes in enumerate([[(0.4, 0.2), (1.1, 1.6)], [(1.1, 1.6), (0.4, 0.2)]]):
+        for code, (dip, peak) in enumerate(shapes):
+            with open(tmp_path / f"bw{order}{code}.txt", "w") as handle:
+                handle.write(f"frequency gain{code}\n")
+                np.savetxt(handle, np.column_stack([FREQUENCY, shaped(dip, peak) + one_pole(1e9)]))
+        files = [str(tmp_path / f"bw{order}{code}.txt") for code in range(2)]
+        assert bandwidth.main(files) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+        assert float(printed["droop_max_db"]) == pytest.approx(1.1, abs=0.02)
+        assert float(printed["peak_max_db"]) == pytest.approx(1.6, abs=0.1)
+        assert int(printed["droop_max_code"]) == 1 - order
 
 
 def test_cli_missing_and_garbled(tmp_path):
