@@ -227,14 +227,16 @@ C {lab_pin.sym} 1520 350 0 1 {name=l108 lab=vss}
 T {shunt, 0.6 mA,
 narrow for a low
 gate capacitance} 1440 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 350 0 0 {name=RCP w=0.5e-6 l=64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 350 0 0 {name=RCP w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 320 0 1 {name=l109 lab=ap}
 C {lab_pin.sym} 1800 380 0 1 {name=l110 lab=trim_p}
-T {33 kohm gain trim.
-The mirror adds vap/33k
+T {31 kohm gain trim.
+The mirror adds vap/31k
 to the follower current
 to cancel its gds, which
-alone costs 0.05 dB.} 1740 395 0 0 0.2 0.2 {}
+alone costs 0.05 dB. Set
+to centre the 0 dB and
+18 dB load errors.} 1740 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 350 0 0 {name=MDP l=1u w=60u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 320 0 1 {name=l111 lab=trim_p}
 C {lab_pin.sym} 2120 380 0 1 {name=l112 lab=vss}
@@ -317,14 +319,16 @@ C {lab_pin.sym} 1520 970 0 1 {name=l150 lab=vss}
 T {shunt, 0.6 mA,
 narrow for a low
 gate capacitance} 1440 1015 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 970 0 0 {name=RCN w=0.5e-6 l=64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 970 0 0 {name=RCN w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 940 0 1 {name=l151 lab=an}
 C {lab_pin.sym} 1800 1000 0 1 {name=l152 lab=trim_n}
-T {33 kohm gain trim.
-The mirror adds vap/33k
+T {31 kohm gain trim.
+The mirror adds vap/31k
 to the follower current
 to cancel its gds, which
-alone costs 0.05 dB.} 1740 1015 0 0 0.2 0.2 {}
+alone costs 0.05 dB. Set
+to centre the 0 dB and
+18 dB load errors.} 1740 1015 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 970 0 0 {name=MDN l=1u w=60u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 940 0 1 {name=l153 lab=trim_n}
 C {lab_pin.sym} 2120 1000 0 1 {name=l154 lab=vss}

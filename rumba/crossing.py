@@ -65,7 +65,8 @@ def cells():
 
 
 def spiceinit(folder):
-    lines = ["set num_threads=1"]
+    # Decks name their includes from the project's root, as signoff runs them
+    lines = ["set num_threads=1", f"set sourcepath = ( {ROOT} {ROOT / 'benches'} )"]
     for model in ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]:
         lines.append(f"osdi '{MODELS}/osdi/{model}.osdi'")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
