@@ -134,3 +134,67 @@ written, and both are covered as the table shows.
      - The buffer loop is measured at all ten codes with the open arms in
        place.
      - ``loop`` testbench, ``pm_buffer`` row as the worst of the ten codes.
+
+4. Review of the landed design
+==============================
+
+The landed macro was reviewed as at a design review. Its netlists, testbenches,
+measurement code and documents were read, and short runs of its own schematic
+netlists confirmed each case. No limit was eased. The table gives each case
+with the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - In power-down an output held at vocm drives current through Rf, the
+       always-on switch MF, S and M1 (vcmi floating near 0 V) into the
+       power-down pull-down of the M3 gate: about 70 uA per side at tt and
+       117 uA at ff_hot, against the 2 uA limit. The ``pdown`` testbench
+       leaves the outputs on 2 pF and reads only the supply, so it missed
+       the path.
+     - serious
+     - MF and M0 take their gate from an inverter on en inside srn, so they
+       open in power-down. A PMOS holds vcmi at vdd in power-down, which
+       keeps M1 off whatever S does.
+     - ``pdown_held`` testbench, row ``pd_current_held`` at every corner:
+       supply current plus the current into each held pin, outputs at vdd/2
+       through 1 kohm, inputs at 0.9 V, 10 us after en falls.
+   * - 13
+     - The buffer testbench fed inbuf a fixed 50 uA, while the bias line
+       carries 37 to 66 uA over the corners. At the real ff_hot current the
+       follower-sink cascode sat out of saturation, and the follower gain
+       error with the 18 dB load was 0.027 dB against the 0.02 dB budget.
+     - serious
+     - The testbench takes its bias from the bias cell. The cascode, its
+       bias diode, the sinks and their reference were resized (Section 2.8
+       of the design notes).
+     - ``buffer`` rows from the corrected testbench, with the new row
+       ``buffer_gain_18db``.
+   * - 14
+     - Over a 2 Vpp, 5 MHz cycle at the 0 dB code, several devices left
+       saturation inside the specification's ranges: the cmfb tail (-96 mV
+       at ss transistors with bcs resistors), the curamp vcp bias device
+       (-221 mV there), and the inbuf trim mirror (-12 mV at ss_cold).
+     - serious at the crossings
+     - At least 50 mV of Vds - Vdsat over the cycle for every device in the
+       signal path and the bias lines, at the five corners and the
+       crossings (Section 2.9 of the design notes).
+     - ``make headroom``, which prints the worst device and its margin at
+       each corner and crossing, codes 0 and 9.
+   * - 15
+     - The closed-loop response droops about 1.1 dB at 30 MHz and 1.5 dB at
+       50 MHz and then peaks near 120 MHz, because the differential loop
+       crosses over near 80 MHz with only about 1.9 of loop gain at 30 MHz.
+       The -3 dB figure is carried by the peak.
+     - minor
+     - The droop and the peak are printed and stated beside the bandwidth.
+       A loop with more in-band gain is left for a later revision.
+     - ``bw`` testbench figures ``droop_max_db`` and ``peak_max_db``,
+       datasheet Section 6.

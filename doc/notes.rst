@@ -131,17 +131,79 @@ the pending list. The gain, bandwidth and THD rows are met at every corner.
 The first power-down run read 825 uA. The testbench's vocm divider hung on the
 macro's supply. vocm now comes from its own reference source through 1 kohm.
 
+2.7 Power-down current through a held output
+---------------------------------------------
+
+An output held at vocm in power-down drove current through Rf, the always-on
+switches MF and M0, the summing node and M1 into the pull-down of the M3 gate,
+because vcmi floated towards 0 V and MF and M0 had their gates tied to vss.
+The review's operating point gave 70 uA per side at tt. MF and M0 now take
+their gate from an inverter on en inside srn, and a 1 um PMOS holds vcmi at
+vdd while en is low, which keeps M1 off. The pdown_held testbench (outputs at
+vdd/2 through 1 kohm, inputs at 0.9 V, every arm on) reads 5.5 nA at tt and
+21 nA at ff_hot (signoff sim and the sign-off run on the schematic).
+
+2.8 Buffer testbench at the real bias
+-------------------------------------
+
+The buffer testbench fed inbuf a fixed 50 uA. It now takes the line from the
+bias cell, which carries 37 uA at ss_cold and 66 uA at ff_hot. At ff_hot the
+follower-sink cascode MCP then sat 14 mV below saturation at DC, and the
+follower gain error with the 18 dB load was 0.027 dB (signoff sim, schematic).
+The sink stack has only about 0.67 V between the follower drain and ground at
+ff_hot, and vbc moved the cascode source from 0.17 V at ss_cold to 0.36 V at
+ff_hot, because the constant-gm current doubles over that range. Widening the
+cascode alone lowered its Vdsat but added drain capacitance at the follower
+drain, which raised the output impedance at 100 MHz from 8.1 to 11.3 ohm at tt
+(300 um cascode). The sinks and their reference were instead halved in current
+density (MKP 940 um, MIB and MNB 80 um), so that their Vdsat leaves room for a
+120 um cascode, with vbc from a 2 um diode. The gain trim resistor was cut from
+64 um to 60 um, which centres the 0 dB and 18 dB load errors. The buffer rows
+now read at most 0.017 dB of gain error with either load at every corner and
+crossing. The output impedance at 100 MHz is 8.6 ohm at ff_hot and 11.9 ohm at
+ss_hot, which stays on the pending list (buffer testbench through
+python3 -m rumba.crossing, schematic).
+
+2.9 Saturation margin over the signal cycle
+-------------------------------------------
+
+make headroom runs the whole macro at a 2 Vpp, 5 MHz output at codes 0 and 9,
+takes Vds - Vdsat of every device in the signal path and the bias lines over
+the last cycle (PSP's vsat), and prints the worst device at each corner and
+crossing. The switches, enable inverters, power-down pulls and the start-up
+branch are left out, because they are meant to leave saturation. The first run
+found the failures of the review and two more: the Z-node cascode at 30 mV
+(ff at 85 C and 3.0 V) and the buffer sink cascode at -54 mV (ff_hot). The
+fixes were as follows.
+
+- The curamp vcp bias device MB7 sat on the ib line, whose overdrive is about
+  0.9 V at ss with bcs resistors, because the X sinks need it for noise. MB7
+  is now a copy of MB4 on vbt (4 um by 1 um), and MB6 was widened from 2 um to
+  2.5 um for the Z cascode.
+- The cmfb tails had the overdrive of the ib diode. MB0 and MB1 were doubled
+  in width with MOT and MZT, so every tail runs at half the density, and the
+  output CM pair was widened from 2 um to 4 um. Widening the pair alone to
+  8 um cost 19 deg of output CM loop margin at ff_cold (49.5 deg, loop
+  testbench), so the tails carry the fix.
+- The inbuf sink stack as Section 2.8 describes.
+
+The worst margin is now 53 mV (inbuf trim mirror MOP, ss_cold, code 0), and
+every corner and crossing is at 53 mV or more (make headroom, schematic).
+
 3. Open observations
 ====================
 
-The gain response at tt dips by about 1.3 dB near 50 MHz and peaks by about
-1.5 dB near 120 MHz at every code (bw testbench, schematic). The bandwidth and
-spread rows are met with it, and its cause has not been traced yet. The buffer
-level-shift bypass and the X-node lead network are the first suspects,
-because both place a pole-zero pair in that range.
+The closed-loop response droops below its 1 MHz gain in the passband and then
+peaks above 40 MHz, at every code and corner. The differential loop crosses
+over near 80 MHz and has only about 1.9 of loop gain at 30 MHz, so the closed
+loop follows the loop's own roll-off before the peak from the phase margin
+lifts it again. The bw testbench prints the worst droop up to 40 MHz and the
+highest peak above it, and the datasheet gives both beside the bandwidth. A
+loop with more in-band gain is left for a later revision.
 
-The buffer output impedance at 100 MHz stays over the plan's 10 ohm at 85 C,
-as Section 2.5 describes, and is on the pending list.
+The buffer output impedance at 100 MHz stays over the plan's 10 ohm at ss_hot
+and at ff with wcs resistors, as Sections 2.5 and 2.8 describe, and is on the
+pending list.
 
 M3 carries about 0.35 mA at tt rather than 0.4 mA, because the Rf DC current
 leaves the summing node. Its 125 uA signal peak is then 35 % of its bias at tt
@@ -149,3 +211,50 @@ and about 43 % at ss_cold with the bias at 0.65 of typical, over the plan's
 40 % rule for each stage (amp_loop and amp_hd3 testbenches, schematic). The
 open-loop HD3 row and both THD rows are met at every corner. A larger S source
 (about 1.2 mA) would restore the rule.
+
+4. Range crossings
+==================
+
+Each block's shortest testbench was run once, outside CI, at the crossings
+that the specification's ranges allow, with the kit's model sections for each
+point (make crossings, which runs python3 -m rumba.crossing, on the schematic
+netlists of the commit that adds this section). The points are listed below.
+Slow and cold is the locked ss_cold corner itself.
+
+============== ========= ======== ======= =========
+Point          MOS       Passives Supply  Temp.
+============== ========= ======== ======= =========
+ss_cold        ss        wcs      3.0 V   -40 C
+ff_hot_3v0     ff        bcs      3.0 V   85 C
+ss_cold_bcs    ss        bcs      3.0 V   -40 C
+ss_hot_bcs     ss        bcs      3.0 V   85 C
+ff_cold_wcs    ff        wcs      3.6 V   -40 C
+ff_hot_wcs     ff        wcs      3.6 V   85 C
+============== ========= ======== ======= =========
+
+The worst figure of each testbench over the six points is given in the next
+table with the point where it falls.
+
+============ ========================================= =============== ============
+Testbench    Figure                                    Worst           Point
+============ ========================================= =============== ============
+buffer       output impedance at 100 MHz               11.0 ohm        ff_hot_wcs
+buffer       follower gain error, 0 dB or 18 dB load   0.017 dB        ff_cold_wcs
+buffer       trough margin                             0.264 V         ss_hot_bcs
+buffer       local loop margin                         57.7 deg        ff_cold_wcs
+switch_arm   arm HD3 at 5 MHz                          -81.9 dBc       ff_hot_wcs
+switch_arm   conductance ratio against 2 dB x code     0.0173 dB       ff_hot_3v0
+amp_loop     lowest loop margin (Z common mode)        49.1 deg        ss_hot_bcs
+amp_loop     DC differential loop gain                 66.2 dB         ff_hot_wcs
+amp_hd3      open-loop HD3                             -66.2 dBc       ff_hot_3v0
+startup      bias ratio after a supply ramp            1.000           every point
+pdown_held   power-down current with held pins         0.021 uA        ff_hot_wcs
+latch        error after release from each rail        0.70 mV         ff_hot_wcs
+headroom     least Vds - Vdsat over the cycle          53 mV           ss_cold
+============ ========================================= =============== ============
+
+Every block works at every crossing. The only figure outside its budget is the
+buffer output impedance at 100 MHz, which already misses at ss_hot and stands
+on the pending list. The crossings moved the design in three places before
+these runs, all described in Sections 2.8 and 2.9: the buffer sink stack and
+gain trim, the curamp vcp bias and Z cascode bias, and the cmfb tails.

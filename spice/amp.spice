@@ -10,9 +10,9 @@
 xcur    sp sn outp outn vcmi zp zn vcz_amp vco_amp en ibamp vdd vss curamp
 xcm     outp outn vocm zp zn vcz_cmfb vco_cmfb en ibcmfb vdd vss cmfb
 
-* estimated wire loads
-xwsp    sp       vss cparasitic C=30f   $ S source, M1 and M3 drains
-xwsn    sn       vss cparasitic C=30f   $ S source, M1 and M3 drains
+* estimated wire loads between the blocks, the blocks' own wiring is extracted
+xwsp    sp       vss cparasitic C=10f   $ run from the srn S strap
+xwsn    sn       vss cparasitic C=10f   $ run from the srn S strap
 xwoutp  outp     vss cparasitic C=30f   $ run to the cmfb sense resistors
 xwoutn  outn     vss cparasitic C=30f   $ run to the cmfb sense resistors
 xwzp    zp       vss cparasitic C=20f   $ run to the cmfb Z pair
