@@ -258,3 +258,35 @@ buffer output impedance at 100 MHz, which already misses at ss_hot and stands
 on the pending list. The crossings moved the design in three places before
 these runs, all described in Sections 2.8 and 2.9: the buffer sink stack and
 gain trim, the curamp vcp bias and Z cascode bias, and the cmfb tails.
+
+5. Layout
+=========
+
+curamp, cmfb and srn are drawn by short Magic Tcl scripts from the kit's device
+generators (make layout). Each has its own sign-off configuration of kind
+analog, with DRC, LVS and one row on the extracted block at tt, ss_cold and
+ff_hot. The figures below come from those signoff runs, each of which ended
+SIGNOFF PASS before the blocks were joined in the macro.
+
+======= ================= =============== ====================================
+Block   Size (um)         Wiring (fF)     Block row, worst of three corners
+======= ================= =============== ====================================
+curamp  137.2 x 120.7     1062            S input impedance at 100 MHz, 93 ohm
+cmfb    113.9 x 36.2      222             output CM sense gain, 22.6 dB
+srn     187.8 x 75.4      1422            conductance ratio error, 0.017 dB
+======= ================= =============== ====================================
+
+The srn array is 4 rows of 73 rppd units inside a ring of dummies, with each
+arm mirrored about the centre column. The arm centroids sit within 0.31 of a
+unit pitch of the array centre (Rf). The summing-node strap carries 161 fF,
+most of it to the switch-node nets across the switches. In curamp the two sides
+are mirrored about one axis, M1 and M2 are ABBA rows of two halves, and M3 and
+M4 share one common-centroid device row. In cmfb the sense resistors run side
+by side between dummies and the Z pair is common-centroid. The output CM pair
+and the mirrors are single-finger devices placed side by side between dummies,
+because a common-centroid row needs them split into two fingers in the
+schematic, which was not done. Magic writes no EXTBlock layer over rppd, so each
+script draws it in a small cell of its own that it reads back as GDS.
+
+A planted layout fault (tests/faults/srn_rf_unit_strapped.patch) straps one Rf
+unit out with a Metal1 short, and the srn configuration's LVS must fail on it.

@@ -26,9 +26,22 @@ resistors keep the loop gain nearly constant over the codes.
 
 ## Results
 
-The table below is the sign-off table of the run named in its caption. Every
-figure comes from the schematic netlists, because no block is drawn yet. The
-rows that name an extracted core are therefore judged on the schematic here.
+The blocks curamp, cmfb and srn are now drawn as Magic Tcl scripts in
+`layout/`, each with its own sign-off configuration (DRC, LVS and a block row
+on the extracted layout), and the macro's rows are simulated with those three
+blocks extracted (capacitance only). The table below is still the sign-off
+table of the earlier run named in its caption, on the schematic netlists. The
+table of the extracted core is the one that `make signoff` prints, and the
+changes since that run (power-down with held pins, the buffer sink stack, the
+saturation margins at the range crossings) are described in the design notes,
+Sections 2.7 to 2.9 and 4.
+
+The closed-loop response is not flat up to the -3 dB point. A `bw` testbench
+run at tt with curamp and cmfb extracted and srn on the schematic
+(`signoff sim`, before srn was drawn) printed a worst droop of 1.28 dB below
+the 1 MHz gain up to 40 MHz (code 0) and a peak of 2.29 dB above it (code 9),
+beside a lowest bandwidth of 150.7 MHz. Every `bw` run prints both figures as
+`droop_max_db` and `peak_max_db`.
 
 Sign-off run of 2026-12-23 on commit 25086b6 (`make signoff`, verdict SIGNOFF OPEN), schematic netlists with estimated wire loads at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot; mismatch rows at tt with fixed seeds. "Where" names the corner of the worst value.
 
@@ -88,6 +101,10 @@ schematics).
 |---|---|
 | `make signoff` | runs the sign-off on every configuration in `signoff/` and prints its table |
 | `make test` | runs the measurement-code tests (pytest), then the whole sign-off |
+| `make layout` | builds the drawn blocks from `layout/*.tcl` into `build/layout` |
+| `make layout-plots` | writes `doc/layout_*.png` from the extracted GDS views |
+| `make headroom` | least Vds - Vdsat of every device over a 2 Vpp cycle, at the corners and range crossings (outside CI) |
+| `make crossings` | block testbenches at the range crossings (outside CI) |
 
 CI runs `bash .ci/run`, which installs the Debian packages it needs and then
 calls `make test`.
@@ -101,6 +118,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | Path | Contents |
 |---|---|
 | `cells/` | leaf blocks as xschem schematics (inbuf, srn, curamp, cmfb, bias) |
+| `layout/` | Magic Tcl scripts of the drawn blocks (curamp, cmfb, srn) |
 | `spice/` | hand-written levels above them (amp, rumba_gain) |
 | `benches/` | ngspice testbenches, one for each sign-off bench |
 | `rumba/` | measurement code used by the testbench post scripts (THD, bandwidth, wake-up, tone gain) |
