@@ -104,9 +104,22 @@ shown below. Both plots are written by ``doc/plots.py`` from the same run.
 
 .. image:: wakeup.png
 
-At tt the response dips by about 1.3 dB near 50 MHz and peaks by about 1.5 dB
-near 120 MHz at every code. The bandwidth rows are met with this shape, but
-its cause has not been traced yet.
+The response is not flat up to the -3 dB point. The differential loop crosses
+over near 80 MHz with only about 1.9 of loop gain at 30 MHz, so the gain droops
+below its 1 MHz value inside the passband and then peaks above 40 MHz. A bw run
+at tt with curamp and cmfb extracted and srn on the schematic (signoff sim)
+gave a worst droop of 1.28 dB up to 40 MHz (code 0) and a peak of 2.29 dB above
+it (code 9), with a lowest -3 dB bandwidth of 150.7 MHz. Every bw run prints
+both figures as droop_max_db and peak_max_db.
+
+The drawn blocks are shown below (``doc/layout_png.py``, make layout-plots):
+curamp, cmfb and srn.
+
+.. image:: layout_curamp.png
+
+.. image:: layout_cmfb.png
+
+.. image:: layout_srn.png
 
 5. Blocks
 =========

@@ -197,4 +197,4 @@ with the fix and the run that covers it.
      - The droop and the peak are printed and stated beside the bandwidth.
        A loop with more in-band gain is left for a later revision.
      - ``bw`` testbench figures ``droop_max_db`` and ``peak_max_db``,
-       datasheet Section 6.
+       datasheet Section 4.
