@@ -288,5 +288,11 @@ because a common-centroid row needs them split into two fingers in the
 schematic, which was not done. Magic writes no EXTBlock layer over rppd, so each
 script draws it in a small cell of its own that it reads back as GDS.
 
+In the macro rows curamp and cmfb are extracted, and srn is still simulated
+from its schematic. With both srn cells extracted, a single bw run took over
+20 minutes a corner in the clean-clone CI run, which would take the sign-off
+past its time limit. Gain and noise at tt were met with srn extracted (0.025 dB
+and 12.66 nV/rtHz, signoff sim).
+
 A planted layout fault (tests/faults/srn_rf_unit_strapped.patch) straps one Rf
 unit out with a Metal1 short, and the srn configuration's LVS must fail on it.

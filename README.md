@@ -28,8 +28,10 @@ resistors keep the loop gain nearly constant over the codes.
 
 The blocks curamp, cmfb and srn are now drawn as Magic Tcl scripts in
 `layout/`, each with its own sign-off configuration (DRC, LVS and a block row
-on the extracted layout), and the macro's rows are simulated with those three
-blocks extracted (capacitance only). The table below is still the sign-off
+on the extracted layout). The macro's rows are simulated with curamp and cmfb
+extracted (capacitance only). srn stays on the schematic in the macro rows for
+now, because its extracted netlist slows the sign-off past the CI time, and it
+is on the pending list. The table below is still the sign-off
 table of the earlier run named in its caption, on the schematic netlists. The
 table of the extracted core is the one that `make signoff` prints, and the
 changes since that run (power-down with held pins, the buffer sink stack, the
