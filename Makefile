@@ -16,7 +16,7 @@ space   := $(empty) $(empty)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ci setup netlists layout layout-plots headroom crossings test pytest signoff clean
+.PHONY: all ci setup netlists layout reduced layout-plots headroom crossings test pytest signoff clean
 
 all: netlists layout
 
@@ -40,6 +40,15 @@ build/layout/%.mag: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null
 	@test -s $@
 
+# The macro simulates srn from a reduced copy of Magic's extraction (dummies
+# left out, fingers merged, coupling under 1 fF to ground): see rumba/reduce.py
+reduced: build/reduced/srn.spice
+
+build/reduced/srn.spice: build/netlist/srn.spice build/layout/srn.mag rumba/reduce.py
+	@mkdir -p build/reduced
+	signoff extract signoff/srn.toml srn
+	$(PYTHON) -m rumba.reduce build/extracted/srn.spice $@
+
 # doc/layout_CELL.png from the GDS that signoff extract writes
 layout-plots: netlists layout
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
@@ -56,7 +65,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists layout
+signoff: setup netlists layout reduced
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \

@@ -310,6 +310,17 @@ foreach {r c} $jumpers {
         [expr {[ux $c] + 0.9}] [expr {[uy [expr {$r + 1}]] + 1.175}]
 }
 
+# The node one Rf unit from o keeps the schematic's name, rf[1], where the
+# loop testbench injects its test current. o enters the first Rf stick at its
+# bottom head, so the node is the jumper over the bottom unit.
+set cf [string first F [lindex $plan 0]]
+for {set r 0} {$r < $rows} {incr r} {
+    if {[unit $r $cf] ne "F"} {error "the first Rf column is not a whole stick"}
+}
+set yf [expr {([uy [expr {$rows - 2}]] + [uy [expr {$rows - 1}]]) / 2.0}]
+box [g [ux $cf]]um [g $yf]um [g [ux $cf]]um [g $yf]um
+label {rf[1]} c metal1
+
 # Dummy ring to the substrate ring
 set xl [expr {[ux -1] - 1.0 - 1.2}]
 set xr [expr {[ux $cols] + 1.0 + 1.2}]
