@@ -85,13 +85,13 @@ C {sg13g2_pr/rppd.sym} 960 1020 0 0 {name=RSN w=1e-6 l=110e-6 model=rppd body=vs
 C {lab_pin.sym} 960 990 0 1 {name=l39 lab=outn}
 C {lab_pin.sym} 960 1050 0 1 {name=l40 lab=cm}
 T {29 kohm sense} 1030 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1020 0 0 {name=MOA l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1020 0 0 {name=MOA l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 990 0 1 {name=l41 lab=oa}
 C {lab_pin.sym} 1540 1020 0 0 {name=l42 lab=cm}
 C {lab_pin.sym} 1580 1050 0 1 {name=l43 lab=to}
 C {lab_pin.sym} 1580 1020 0 1 {name=l44 lab=vss}
-T {pair, 12 uA each} 1630 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2160 1020 0 0 {name=MOB l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pair, 12 uA each, 2 fingers for ABBA} 1630 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 1020 0 0 {name=MOB l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 990 0 1 {name=l45 lab=vco}
 C {lab_pin.sym} 2140 1020 0 0 {name=l46 lab=vocm}
 C {lab_pin.sym} 2180 1050 0 1 {name=l47 lab=to}
@@ -103,13 +103,13 @@ C {lab_pin.sym} 340 1240 0 0 {name=l50 lab=ib}
 C {lab_pin.sym} 380 1270 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 380 1240 0 1 {name=l52 lab=vss}
 T {25 uA tail, loop crossover near 18 MHz} 430 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1240 0 0 {name=MOC l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 1240 0 0 {name=MOC l=1u w=3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1270 0 1 {name=l53 lab=oa}
 C {lab_pin.sym} 940 1240 0 0 {name=l54 lab=oa}
 C {lab_pin.sym} 980 1210 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 980 1240 0 1 {name=l56 lab=vdd}
-T {mirror load} 1030 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1240 0 0 {name=MOD l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror load, 2 fingers for ABBA} 1030 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1240 0 0 {name=MOD l=1u w=3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1270 0 1 {name=l57 lab=vco}
 C {lab_pin.sym} 1540 1240 0 0 {name=l58 lab=oa}
 C {lab_pin.sym} 1580 1210 0 1 {name=l59 lab=vdd}
@@ -156,13 +156,13 @@ C {lab_pin.sym} 1540 1820 0 0 {name=l84 lab=ib}
 C {lab_pin.sym} 1580 1850 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 1580 1820 0 1 {name=l86 lab=vss}
 T {12 uA tail, loop crossover near 33 MHz} 1630 1770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 1820 0 0 {name=MZC l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 1820 0 0 {name=MZC l=1u w=3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 1850 0 1 {name=l87 lab=za}
 C {lab_pin.sym} 2140 1820 0 0 {name=l88 lab=za}
 C {lab_pin.sym} 2180 1790 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 2180 1820 0 1 {name=l90 lab=vdd}
 T {mirror load} 2230 1770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 2040 0 0 {name=MZD l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 2040 0 0 {name=MZD l=1u w=3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 2070 0 1 {name=l91 lab=vcz}
 C {lab_pin.sym} 340 2040 0 0 {name=l92 lab=za}
 C {lab_pin.sym} 380 2010 0 1 {name=l93 lab=vdd}

@@ -15,10 +15,14 @@ set sizes {
   MPD4     p   4     0.45
   MB2      p   10    1
   MRB      p   10    1
-  MZC      p   3     1
-  MZD      p   3     1
-  MOC      p   3     1
-  MOD      p   3     1
+  MZC_1    p   1.5   1
+  MZC_2    p   1.5   1
+  MZD_1    p   1.5   1
+  MZD_2    p   1.5   1
+  MOC_1    p   1.5   1
+  MOC_2    p   1.5   1
+  MOD_1    p   1.5   1
+  MOD_2    p   1.5   1
   MENN     n   2     0.45
   MPD1     n   2     0.45
   MB0      n   8     1
@@ -30,8 +34,10 @@ set sizes {
   MZB_1    n   4     1
   MZB_2    n   4     1
   MOT      n   4     1
-  MOA      n   4     1
-  MOB      n   4     1
+  MOA_1    n   2     1
+  MOA_2    n   2     1
+  MOB_1    n   2     1
+  MOB_2    n   2     1
   RSP      r   1     110
   RSN      r   1     110
   RREF     r   1     30
@@ -49,10 +55,14 @@ set nets {
   MPD4     vcz   en    vdd
   MB2      vbp   vbp   vdd
   MRB      vrz   vbp   vdd
-  MZC      za    za    vdd
-  MZD      vcz   za    vdd
-  MOC      oa    oa    vdd
-  MOD      vco   oa    vdd
+  MZC_1    za    za    vdd
+  MZC_2    za    za    vdd
+  MZD_1    vcz   za    vdd
+  MZD_2    vcz   za    vdd
+  MOC_1    oa    oa    vdd
+  MOC_2    oa    oa    vdd
+  MOD_1    vco   oa    vdd
+  MOD_2    vco   oa    vdd
   MENN     enb   en    vss
   MPD1     ib    enb   vss
   MB0      ib    ib    vss
@@ -64,15 +74,19 @@ set nets {
   MZB_1    vcz   vrz   tz
   MZB_2    vcz   vrz   tz
   MOT      to    ib    vss
-  MOA      oa    cm    to
-  MOB      vco   vocm  to
+  MOA_1    oa    cm    to
+  MOA_2    oa    cm    to
+  MOB_1    vco   vocm  to
+  MOB_2    vco   vocm  to
 }
 
 # One row, PMOS on the left and NMOS on the right. -NAME is a dummy of NAME's
-# size tied to its rail, +NET a vertical link between the channels.
-set prow {+vdd MENP MPD2 MPD3 MPD4 MB2 MRB -MZC MZC MZD -MZD -MOC MOC MOD -MOD}
+# size tied to its rail, +NET a vertical link between the channels. The output
+# CM pair and both mirrors are ABBA rows of two fingers, between dummies.
+set prow {+vdd MENP MPD2 MPD3 MPD4 MB2 MRB -MZC_1 MZC_1 MZD_1 MZD_2 MZC_2 -MZD_1
+          -MOC_1 MOC_1 MOD_1 MOD_2 MOC_2 -MOD_1}
 set nrow {MENN +enb MPD1 MB0 MB1 MRD MZT -MZA1 MZA1 MZB_1 MZB_2 MZA2 -MZA1 +vss
-          MOT -MOA MOA MOB -MOB}
+          MOT -MOA_1 MOA_1 MOB_1 MOB_2 MOA_2 -MOB_1}
 
 # tracks below the row (sources and drains) and above it (gates), nearest first
 set lower {vco oa vbp vcz za vrz {ib tz to} {enb nrz} {vdd vss}}
