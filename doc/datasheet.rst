@@ -73,9 +73,10 @@ A pattern that is not a thermometer code gives the sum of its arms.
 
 The figures below are the worst of the five sign-off corners (tt at 3.3 V and
 27 C, ss at 3.0 V and -40 C or 85 C, ff at 3.6 V and -40 C or 85 C), from the
-schematic netlists with estimated wire loads, in the sign-off run of
-2026-12-23 on commit 25086b6. No block is drawn
-yet, so no figure comes from an extracted layout.
+sign-off run of 2026-12-23 on commit aa14a91. curamp, cmfb and srn are
+extracted from their drawn layouts (capacitance only; srn through the reduced
+netlist that the design notes, Section 2.10, describe), and inbuf and bias are
+schematic netlists, with estimated wire loads on the nets between blocks.
 
 The table gives the specification's binding rows, each with its worst value
 over the five corners.
@@ -83,22 +84,23 @@ over the five corners.
 ===================================== ============== =============== ==========
 Parameter                             Limit          Worst           Where
 ===================================== ============== =============== ==========
-Gain error at 1 MHz, every code       0.4 dB         0.046 dB        ff_hot
-Gain error with mismatch (10 seeds)   0.4 dB         0.057 dB        tt
--3 dB bandwidth, lowest code          40 MHz min     133 MHz         ss_hot
-Bandwidth spread over codes           1.25 max       1.084           ss_hot
-THD, 5 MHz, 2 Vpp out, 0 dB           -60 dBc        -66.7 dBc       ff_hot
-THD, 5 MHz, 2 Vpp out, 18 dB          -60 dBc        -75.1 dBc       ss_hot
-THD with mismatch, 0 dB (5 seeds)     -60 dBc        -71.9 dBc       tt
-Input noise, 1 to 12 MHz, 18 dB       15 nV/rtHz     14.5 nV/rtHz    ss_hot
-Wake-up to 1 % and 10 mV              1000 ns        185 ns          ss_hot
-Active power                          30 mW          24.7 mW         tt only
+Gain error at 1 MHz, every code       0.4 dB         0.029 dB        ss_cold
+Gain error with mismatch (10 seeds)   0.4 dB         0.038 dB        tt
+-3 dB bandwidth, lowest code          40 MHz min     128 MHz         ss_hot
+Bandwidth spread over codes           1.25 max       1.149           ss_hot
+THD, 5 MHz, 2 Vpp out, 0 dB           -60 dBc        -66.8 dBc       ss_hot
+THD, 5 MHz, 2 Vpp out, 18 dB          -60 dBc        -74.8 dBc       ss_hot
+THD with mismatch, 0 dB (5 seeds)     -60 dBc        -72.0 dBc       tt
+Input noise, 1 to 12 MHz, 18 dB       15 nV/rtHz     14.2 nV/rtHz    ss_hot
+Wake-up to 1 % and 10 mV              1000 ns        189 ns          ss_cold
+Active power                          30 mW          25.1 mW         tt only
 Power-down current                    2 uA           0.019 uA        ff_hot only
-Phase margin, every loop              45 deg min     47.4 deg        ff_cold
+Phase margin, every loop              45 deg min     49.4 deg        ff_cold
 ===================================== ============== =============== ==========
 
 The gain response at every code and the wake-up from power-down at tt are
-shown below. Both plots are written by ``doc/plots.py`` from the same run.
+shown below. Both plots are written by ``doc/plots.py`` from the tt runs of
+the same sign-off run (extracted core).
 
 .. image:: response.png
 
@@ -106,11 +108,11 @@ shown below. Both plots are written by ``doc/plots.py`` from the same run.
 
 The response is not flat up to the -3 dB point. The differential loop crosses
 over near 80 MHz with only about 1.9 of loop gain at 30 MHz, so the gain droops
-below its 1 MHz value inside the passband and then peaks above 40 MHz. A bw run
-at tt with curamp and cmfb extracted and srn on the schematic (signoff sim)
-gave a worst droop of 1.28 dB up to 40 MHz (code 0) and a peak of 2.29 dB above
-it (code 9), with a lowest -3 dB bandwidth of 150.7 MHz. Every bw run prints
-both figures as droop_max_db and peak_max_db.
+below its 1 MHz value inside the passband and then peaks above 40 MHz. In the
+sign-off run above, the bw testbench gave a worst droop of 1.29 dB up to
+40 MHz (code 3, ss_cold) and a worst peak of 3.07 dB above it (code 0,
+ss_cold), with a lowest -3 dB bandwidth of 128.4 MHz (ss_hot). Every bw run
+prints both figures as droop_max_db and peak_max_db.
 
 The drawn blocks are shown below (``doc/layout_png.py``, make layout-plots):
 curamp, cmfb and srn.

@@ -190,6 +190,43 @@ fixes were as follows.
 The worst margin is now 53 mV (inbuf trim mirror MOP, ss_cold, code 0), and
 every corner and crossing is at 53 mV or more (make headroom, schematic).
 
+2.10 Extracted gain network too slow, and a probe node lost
+-----------------------------------------------------------
+
+With srn simulated from Magic's extraction in both sides of the macro, a whole
+sign-off run took 75 minutes on the 8-core machine, with one or two other
+ngspice runs beside it for part of the time (signoff run of a temporary
+configuration on commit 76cf5ea: the committed rows plus srn extracted). Each
+THD transient took 10 to 15 minutes against about 3 on the schematic, and
+each wake-up transient over 20. Magic's netlist has every switch finger as its
+own transistor (196 against 31), the 173 dummy units as rppd devices with both
+ends on one net, and 3555 coupling capacitors, 3430 of them under 1 fF. One
+THD deck at tt, run again on copies of its run folder, took 8.4 CPU minutes
+with the fingers merged and the dummies left out, 5.4 with the small coupling
+moved to ground and 3.0 with both, against about 10 minutes of wall time for
+Magic's netlist in the sign-off run. THD was -72.05 dBc with Magic's netlist
+and -72.02 dBc with both changes. KLU made the enable-and-codes transient
+twice as fast but the THD transient no faster, and it breaks .noise, so it is
+not used.
+
+Fix: `make reduced` writes the netlist that the macro simulates from Magic's
+extraction (rumba/reduce.py, with pytest tests): dummies left out, the fingers
+of each switch merged into one device with their areas and perimeters summed,
+and coupling capacitors under 1 fF moved to ground at both ends. The larger
+coupling capacitors (125) and all capacitance to the supplies stay as Magic
+wrote them. srn's own configuration still signs off on Magic's netlist. The
+comparison of the two over the macro rows is in Section 5.
+
+The same run found the loop testbench without a value at every corner: it
+injects its test current one Rf unit from o, at the schematic's node rf[1],
+which had no name in the layout. The srn script now labels that node rf[1].
+
+The srn schematic fault (R0 with 12 units instead of 13) no longer moves a
+macro row, because the macro simulates the drawn array. It stays listed as a
+fault that the macro does not catch, and srn's own configuration catches it
+by LVS. A new circuit fault in the level above (the n-side code bus in
+reverse bit order) guards the gain row.
+
 3. Open observations
 ====================
 
@@ -211,6 +248,13 @@ and about 43 % at ss_cold with the bias at 0.65 of typical, over the plan's
 40 % rule for each stage (amp_loop and amp_hd3 testbenches, schematic). The
 open-loop HD3 row and both THD rows are met at every corner. A larger S source
 (about 1.2 mA) would restore the rule.
+
+The 15 dummy units inside the srn array (the dots of the unit plan) have their
+two heads strapped together but are not tied to vss, unlike the outer ring,
+because no track reaches them through the channels. Their coupling is in the
+extraction; the reduced netlist leaves the units out and keeps their nets with
+the capacitance moved to ground. Tying them would take a Metal2 drop through
+the bottom channel.
 
 4. Range crossings
 ==================
@@ -272,7 +316,7 @@ SIGNOFF PASS before the blocks were joined in the macro.
 Block   Size (um)         Wiring (fF)     Block row, worst of three corners
 ======= ================= =============== ====================================
 curamp  137.2 x 120.7     1062            S input impedance at 100 MHz, 93 ohm
-cmfb    113.9 x 36.2      222             output CM sense gain, 22.6 dB
+cmfb    113.9 x 36.2      246             output CM sense gain, 22.7 dB
 srn     187.8 x 75.4      1422            conductance ratio error, 0.017 dB
 ======= ================= =============== ====================================
 
@@ -283,16 +327,57 @@ most of it to the switch-node nets across the switches. In curamp the two sides
 are mirrored about one axis, M1 and M2 are ABBA rows of two halves, and M3 and
 M4 share one common-centroid device row. In cmfb the sense resistors run side
 by side between dummies and the Z pair is common-centroid. The output CM pair
-and the mirrors are single-finger devices placed side by side between dummies,
-because a common-centroid row needs them split into two fingers in the
-schematic, which was not done. Magic writes no EXTBlock layer over rppd, so each
+and the two mirror loads are ABBA rows of two fingers between dummies, each
+device having two fingers in the schematic for it; the cmfb configuration
+signed off on that layout with a CM sense gain of 22.7 dB at ff_hot, its
+worst corner. Magic writes no EXTBlock layer over rppd, so each
 script draws it in a small cell of its own that it reads back as GDS.
 
-In the macro rows curamp and cmfb are extracted, and srn is still simulated
-from its schematic. With both srn cells extracted, a single bw run took over
-20 minutes a corner in the clean-clone CI run, which would take the sign-off
-past its time limit. Gain and noise at tt were met with srn extracted (0.025 dB
-and 12.66 nV/rtHz, signoff sim).
+In the macro rows all three drawn blocks are simulated extracted (capacitance
+only; wire resistance is not extracted): curamp and cmfb from Magic's netlists
+and srn from the reduced copy of Magic's netlist that Section 2.10 describes.
+The two srn netlists were compared over the whole macro sign-off at the five
+corners: the run of a temporary configuration on commit 76cf5ea with Magic's
+srn netlist, and the sign-off run on commit 4a8bdbb with the reduced one (both
+signoff run, the other blocks alike). The loop rows have no figure in the
+first run (Section 2.10). They were compared at tt alone, the loop deck of a
+signoff sim on 4a8bdbb run again by hand with Magic's srn netlist (rf[1]
+labelled) in place of the reduced one: differential loop 62.33 deg reduced
+against 62.92 deg with Magic's netlist, buffer loop 53.05 against 52.71 deg,
+input stage 69.68 against 70.47 deg. The run with Magic's netlist ended in
+the common-mode part of the deck without printing its two figures (its log
+stops among the rppd vmax warnings), and it was not repeated, so the two
+common-mode margins were not compared.
+
+=========================== ============= ============= =======
+Row, worst of five corners  Magic's srn   Reduced srn   Corner
+=========================== ============= ============= =======
+gain error (dB)             0.0295        0.0295        ss_cold
+lowest bandwidth (MHz)      128.36        128.42        ss_hot
+bandwidth spread            1.159         1.149         ss_hot
+THD, 0 dB code (dBc)        -66.78        -66.77        ss_hot
+THD, 18 dB code (dBc)       -74.76        -74.76        ss_hot
+input noise (nV/rtHz)       14.233        14.234        ss_hot
+wake-up (ns)                184.5         184.0         ss_cold
+power-down current (uA)     0.024         0.019         ff_hot
+passband peak (dB)          3.17          3.07          ss_cold
+passband droop (dB)         1.284         1.292         ss_cold
+=========================== ============= ============= =======
+
+The reduced netlist reads 0.1 dB less passband peak, 1 % less bandwidth
+spread and up to 0.8 deg of loop margin either way, which is put down to the
+coupling between o and the input arms that it moves to ground (not tested
+apart), and 5 nA less power-down current, put down to the leakage of the dummy
+units that it leaves out. Every other row in the table agrees within 1 %.
+
+The cmfb ABBA rows (commit aa14a91) were drawn after that comparison. In the
+sign-off run on aa14a91 they lowered the output common-mode loop margin from
+57.6 to 54.7 deg and the Z common-mode margin from 53.0 to 51.8 deg (worst
+corners, ff_cold and ff_hot), with the amp_loop margins alike; they moved
+the slowest wake-up from 184 to 189 ns (ss_cold), the rail-release error from
+0.80 to 0.95 mV (ff_hot, against 20 mV), and the gain error of single
+mismatch samples by up to 3 % (worst sample 0.0386 dB before, 0.0383 dB
+after). Every other row moved by less than 2 %.
 
 A planted layout fault (tests/faults/srn_rf_unit_strapped.patch) straps one Rf
 unit out with a Metal1 short, and the srn configuration's LVS must fail on it.

@@ -21,7 +21,7 @@ def response(run, out):
         frequency, gain, _ = read_wrdata(run / "spec/bw/tt" / f"bw{code}.txt")
         axes.semilogx(frequency, gain[:, 0], linewidth=1)
     axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", xlim=(1e5, 2e9), ylim=(-20, 22),
-             title="Gain at codes 0 to 9, tt, schematic")
+             title="Gain at codes 0 to 9, tt, extracted core")
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out / "response.png")
@@ -34,7 +34,7 @@ def wakeup(run, out):
     axes.plot(time[keep] * 1e6, values[keep, 0], label="en", linewidth=1)
     axes.plot(time[keep] * 1e6, values[keep, 1], label="outp", linewidth=1)
     axes.plot(time[keep] * 1e6, values[keep, 2], label="outn", linewidth=1)
-    axes.set(xlabel="time (us)", ylabel="voltage (V)", title="Wake-up from power-down, tt, schematic")
+    axes.set(xlabel="time (us)", ylabel="voltage (V)", title="Wake-up from power-down, tt, extracted core")
     axes.legend(loc="lower right")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
