@@ -197,7 +197,8 @@ With srn simulated from Magic's extraction in both sides of the macro, a whole
 sign-off run took 75 minutes on the 8-core machine, with one or two other
 ngspice runs beside it for part of the time (signoff run of a temporary
 configuration on commit 76cf5ea: the committed rows plus srn extracted). Each
-THD transient took 10 to 15 minutes against about 3 on the schematic, and
+THD transient took 10 to 15 minutes against about 2.7 CPU minutes on the
+schematic (signoff sim of thd_0db on 76cf5ea, six runs), and
 each wake-up transient over 20. Magic's netlist has every switch finger as its
 own transistor (196 against 31), the 173 dummy units as rppd devices with both
 ends on one net, and 3555 coupling capacitors, 3430 of them under 1 fF. One
@@ -309,8 +310,9 @@ gain trim, the curamp vcp bias and Z cascode bias, and the cmfb tails.
 curamp, cmfb and srn are drawn by short Magic Tcl scripts from the kit's device
 generators (make layout). Each has its own sign-off configuration of kind
 analog, with DRC, LVS and one row on the extracted block at tt, ss_cold and
-ff_hot. The figures below come from those signoff runs, each of which ended
-SIGNOFF PASS before the blocks were joined in the macro.
+ff_hot. The figures below come from those configurations in the sign-off run
+on commit aa14a91 (make signoff), where each ended SIGNOFF PASS; the block
+rows are from the extracted blocks.
 
 ======= ================= =============== ====================================
 Block   Size (um)         Wiring (fF)     Block row, worst of three corners
@@ -330,7 +332,7 @@ by side between dummies and the Z pair is common-centroid. The output CM pair
 and the two mirror loads are ABBA rows of two fingers between dummies, each
 device having two fingers in the schematic for it; the cmfb configuration
 signed off on that layout with a CM sense gain of 22.7 dB at ff_hot, its
-worst corner. Magic writes no EXTBlock layer over rppd, so each
+worst corner (extracted, sign-off run on aa14a91). Magic writes no EXTBlock layer over rppd, so each
 script draws it in a small cell of its own that it reads back as GDS.
 
 In the macro rows all three drawn blocks are simulated extracted (capacitance

@@ -9,7 +9,8 @@
 # script writes the netlist that the macro sign-off simulates instead:
 #
 #   1. an rppd whose two ends are one net (a dummy) is left out: it carries
-#      no current, and its body capacitance goes to that same net;
+#      no current, and its model's own capacitance from that net to its body
+#      goes with it, which is nothing for a dummy with both ends on vss;
 #   2. the fingers of one transistor (same gate, bulk, model, length and the
 #      same pair of drain and source nets) become one device with ng fingers,
 #      w, ad, as, pd and ps summed, a source-drain swap undone first;
