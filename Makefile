@@ -16,9 +16,9 @@ space   := $(empty) $(empty)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ci setup netlists layout reduced layout-plots headroom crossings test pytest signoff clean
+.PHONY: all ci setup netlists layout reduced model layout-plots headroom crossings records im3 thd burst test pytest signoff clean
 
-all: netlists layout
+all: netlists layout model
 
 ci: test
 
@@ -49,6 +49,14 @@ build/reduced/srn.spice: build/netlist/srn.spice build/layout/srn.mag rumba/redu
 	signoff extract signoff/srn.toml srn
 	$(PYTHON) -m rumba.reduce build/extracted/srn.spice $@
 
+# Verilog-A model, compiled for ngspice
+model: build/model/rumba_gain.osdi
+
+build/model/rumba_gain.osdi: model/rumba_gain.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@
+
 # doc/layout_CELL.png from the GDS that signoff extract writes
 layout-plots: netlists layout
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
@@ -56,7 +64,7 @@ layout-plots: netlists layout
 
 # Python packages of the measurement code and its tests
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 	@mkdir -p $(HOME)/.xschem
 
 # measurement code, then every sign-off configuration, whole
@@ -65,7 +73,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists layout reduced
+signoff: setup netlists layout reduced model
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
@@ -84,6 +92,23 @@ CROSSING_BENCHES := buffer switch_arm amp_loop amp_hd3 startup pdown_held latch
 
 crossings: netlists
 	$(PYTHON) -m rumba.crossing $(CROSSING_BENCHES)
+
+# Records on the fitted model, outside CI: two-tone IM3 and duty-cycled
+# bursts at tt and at ss_hot, the corner of the worst THD. Each corner's
+# parameters come from a fresh run of the model testbench there.
+RECORD_CORNERS := tt ss_hot
+
+records: im3 thd burst
+
+build/records/params_%.txt: netlists layout reduced model
+	@mkdir -p build/records
+	signoff sim signoff/rumba_gain.toml model --corner $* --out build/records/fit_$*
+	cp build/records/fit_$*/spec/model/$*/params.txt $@
+	echo "signoff sim signoff/rumba_gain.toml model --corner $* on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with local changes')" > build/records/params_$*.run
+
+im3 thd burst: $(RECORD_CORNERS:%=build/records/params_%.txt)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m rumba.records $@ --corners $(subst $(space),$(comma),$(RECORD_CORNERS))
 
 clean:
 	rm -rf build

@@ -2,7 +2,9 @@
 # plots.py   Datasheet plots from a sign-off run folder
 # ------------------------------------------------------------------------------
 # Writes doc/response.png and doc/wakeup.png from the tt runs of the bw and
-# wakeup testbenches: python3 -m doc.plots build/signoff/rumba_gain
+# wakeup testbenches, and doc/noise.png from the transistor and model noise
+# runs of the model testbench at tt:
+# python3 -m doc.plots build/signoff/rumba_gain build/records/fit_tt
 
 import sys
 from pathlib import Path
@@ -41,8 +43,25 @@ def wakeup(run, out):
     figure.savefig(out / "wakeup.png")
 
 
+def noise(fit, out):
+    folder = fit / "spec/model/tt"
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for source, style in (("transistors", "-"), ("model", "--")):
+        for code, gain in ((0, 0), (9, 18)):
+            frequency, density, _ = read_wrdata(folder / source / f"noise{code}.txt")
+            axes.loglog(frequency, density[:, 0] * 1e9, style, linewidth=1, label=f"{gain} dB, {source}")
+    axes.set(xlabel="frequency (Hz)", ylabel="input noise (nV/rtHz)",
+             title="Input-referred noise, tt, extracted core and model")
+    axes.legend(fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "noise.png")
+
+
 if __name__ == "__main__":
     run = Path(sys.argv[1])
     out = Path(__file__).parent
     response(run, out)
     wakeup(run, out)
+    if len(sys.argv) > 2:
+        noise(Path(sys.argv[2]), out)
