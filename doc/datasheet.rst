@@ -14,7 +14,7 @@ the analog front end of a VDSL receiver, between the line interface and a
 12-bit ADC. It is built on IHP SG13G2 with sg13_hv MOS devices, rppd resistors
 and MIM capacitors, for a 3.0 to 3.6 V supply and -40 to 85 C. The gain is set
 from 0 to 18 dB in 2 dB steps by a thermometer code, and the -3 dB bandwidth
-stays above 130 MHz at every code and corner.
+stays above 125 MHz at every code and corner.
 
 The macro is an inverting resistor-feedback PGA around a current amplifier with
 a low input impedance. Each input drives a PMOS super-source-follower buffer.
@@ -27,7 +27,24 @@ through a replica of the buffer's level shift, so no DC current flows in the
 gain resistors at any code. Rf crosses from each output to the opposite
 summing node, and the loop gain does not depend on the code.
 
-2. Pins
+2. Block diagram
+================
+
+The signal path runs from the buffers through the two gain networks into the
+current amplifier. Rf crosses from each output to the opposite summing node.
+
+::
+
+              +--------+  ap  +-----------------+  sp  +--------------------+
+    inp ----->| inbuf  |----->| srn (side p)    |----->|                    |--+--> outp
+              |  SSF   |      | R0 + 9 segments |      |   curamp + cmfb    |  |
+    inn ----->|  pair  |----->| srn (side n)    |----->|   (amp)            |--|--+--> outn
+              +--------+  an  +-----------------+  sn  +--------------------+  |  |
+                 vcmi ------------------------------------^        ^ vocm      |  |
+                                 Rf: outn -> sp, outp -> sn  <---------------------+
+    en --> bias (constant-gm, start-up, power-down) --> every block     g0..g8 --> srn
+
+3. Pins
 =======
 
 The pins are listed in the order of the rumba_gain subcircuit.
@@ -43,7 +60,7 @@ g0 to g8   in        thermometer gain code (CMOS, vdd), g0 first
 vdd, vss   supply    3.0 to 3.6 V, ground
 ========== ========= ============================================================
 
-3. Gain code
+4. Gain code
 ============
 
 Code k asserts g0 to g(k-1) and sets a gain of 2k dB. The arms of the network
@@ -68,54 +85,197 @@ R0     (always on)   13      80 um / 20           4000
 
 A pattern that is not a thermometer code gives the sum of its arms.
 
-4. Electrical characteristics
+5. Operating modes
+==================
+
+The macro has no clock and no logic; en and the code pins act directly on the
+circuit. The modes are listed below.
+
+============ ================== ================================================
+Mode         Pins               Behaviour
+============ ================== ================================================
+Active       en high            gain 2k dB at code k, outputs at vocm
+Power-down   en low             every bias line off, vco and vcz at vdd, no path
+                                from vdd, vocm or the inputs, outputs float
+                                (0.019 uA worst, ff_hot)
+Wake-up      en rising          bias start-up, then both common-mode loops and
+                                the signal loop settle, 189 ns worst to 1 %
+                                amplitude and 10 mV common mode
+Code change  g0 to g8, en high  one arm switches at each 2 dB step, the loop
+                                gain does not move, no pattern opens the loop
+============ ================== ================================================
+
+With en low the bias generator stops and every block pulls its mirror gates to
+the off rail, vco and vcz go to vdd, and the vcmi divider is cut. With en high
+the constant-gm generator starts through its start-up branch, the bias lines
+settle and both common-mode loops and the signal loop recover. No large
+capacitor sits on a bias line except the 4 pF decoupling inside the buffer
+block. The code may change while the macro is active or in power-down. In the
+duty-cycled burst record of Section 8, which changes the code in every off
+time, every wake-up meets the wake-up limit.
+
+6. Electrical characteristics
 =============================
 
 The figures below are the worst of the five sign-off corners (tt at 3.3 V and
 27 C, ss at 3.0 V and -40 C or 85 C, ff at 3.6 V and -40 C or 85 C), from the
-sign-off run of 2026-12-23 on commit aa14a91. curamp, cmfb and srn are
-extracted from their drawn layouts (capacitance only; srn through the reduced
-netlist that the design notes, Section 2.10, describe), and inbuf and bias are
-schematic netlists, with estimated wire loads on the nets between blocks.
+release attempt ``signoff run signoff/rumba_gain.toml --release`` of
+2026-12-23 on commit 780f555 (Section 14). The source column names the netlist
+that each figure comes from. "Extracted core" means the whole macro with
+curamp, cmfb and srn extracted from their drawn layouts (capacitance only; srn
+through the reduced netlist that the design notes, Section 2.10, describe),
+and inbuf and bias from their schematics, with estimated wire loads on the
+nets between blocks. Mismatch rows take seeded samples at tt.
 
-The table gives the specification's binding rows, each with its worst value
-over the five corners.
+The specification's binding rows, and the model's agreement row, are given
+first.
 
-===================================== ============== =============== ==========
-Parameter                             Limit          Worst           Where
-===================================== ============== =============== ==========
-Gain error at 1 MHz, every code       0.4 dB         0.029 dB        ss_cold
-Gain error with mismatch (10 seeds)   0.4 dB         0.038 dB        tt
--3 dB bandwidth, lowest code          40 MHz min     128 MHz         ss_hot
-Bandwidth spread over codes           1.25 max       1.149           ss_hot
-THD, 5 MHz, 2 Vpp out, 0 dB           -60 dBc        -66.8 dBc       ss_hot
-THD, 5 MHz, 2 Vpp out, 18 dB          -60 dBc        -74.8 dBc       ss_hot
-THD with mismatch, 0 dB (5 seeds)     -60 dBc        -72.0 dBc       tt
-Input noise, 1 to 12 MHz, 18 dB       15 nV/rtHz     14.2 nV/rtHz    ss_hot
-Wake-up to 1 % and 10 mV              1000 ns        189 ns          ss_cold
-Active power                          30 mW          25.1 mW         tt only
-Power-down current                    2 uA           0.019 uA        ff_hot only
-Phase margin, every loop              45 deg min     49.4 deg        ff_cold
-===================================== ============== =============== ==========
+===================================== ============== ============ ========= ==============
+Parameter                             Limit          Worst        Corner    Source
+===================================== ============== ============ ========= ==============
+Gain error at 1 MHz, transient        0.4 dB         0.029 dB     ss_cold   extracted core
+Gain error at 1 MHz, every code       0.4 dB         0.029 dB     ss_cold   extracted core
+Gain error with mismatch (10 seeds)   0.4 dB         0.038 dB     tt        extracted core
+-3 dB bandwidth, lowest code          40 MHz min     128.4 MHz    ss_hot    extracted core
+Bandwidth spread over codes           1.25 max       1.149        ss_hot    extracted core
+Passband droop to 40 MHz              none           1.29 dB      ss_cold   extracted core
+Peak above 40 MHz                     none           3.07 dB      ss_cold   extracted core
+THD, 5 MHz, 2 Vpp out, 0 dB           -60 dBc        -66.8 dBc    ss_hot    extracted core
+THD, 5 MHz, 2 Vpp out, 18 dB          -60 dBc        -74.8 dBc    ss_hot    extracted core
+THD with mismatch, 0 dB (5 seeds)     -60 dBc        -72.0 dBc    tt        extracted core
+Input noise, 1 to 12 MHz, 18 dB       15 nV/rtHz     14.2 nV/rtHz ss_hot    extracted core
+Wake-up to 1 % and 10 mV              1000 ns        189 ns       ss_cold   extracted core
+Active power                          30 mW          25.1 mW      tt only   extracted core
+Power-down current                    2 uA           0.019 uA     ff_hot    extracted core
+Start-up from a supply ramp           0.99 to 1.01   1.00         all       extracted core
+Phase margin, every loop              45 deg min     49.4 deg     ff_cold   extracted core
+Model bandwidth error, worst code     10 %           2.8 %        ss_cold   model
+===================================== ============== ============ ========= ==============
 
-The gain response at every code and the wake-up from power-down at tt are
-shown below. Both plots are written by ``doc/plots.py`` from the tt runs of
-the same sign-off run (extracted core).
+The stretch rows are printed and gate nothing. THD at 0 dB misses the
+-70 dBc stretch at the hot corners (-66.8 dBc at ss_hot), THD at 18 dB meets it
+(-74.8 dBc), and the wake-up meets the 300 ns stretch (189 ns).
+
+The project's own rows follow, for the blocks and their loops.
+
+===================================== ============== ============ ========= =================
+Parameter                             Limit          Worst        Corner    Source
+===================================== ============== ============ ========= =================
+Power-down current, pins held         2 uA           0.019 uA     ff_hot    extracted core
+Output release from each rail         20 mV          0.95 mV      ff_hot    extracted core
+Buffer output impedance, 1 MHz        2 ohm          1.36 ohm     ss_hot    schematic
+Buffer output impedance, 100 MHz      10 ohm         11.9 ohm     ss_hot    schematic (unmet)
+Buffer gain error, 0 dB load          0.02 dB        0.016 dB     ff_cold   schematic
+Buffer gain error, 18 dB load         0.02 dB        0.013 dB     ss_hot    schematic
+Buffer trough margin                  0.25 V min     0.273 V      ff_hot    schematic
+Buffer loop margin, 18 dB / 0 dB      45 deg min     56.3 deg     ff_cold   schematic
+Switch arm HD3, codes 0 and 9         -80 dBc        -82.7 dBc    ff_hot    extracted srn
+Unit quantisation gain error          0.05 dB        0.017 dB     tt        extracted srn
+Amplifier loop margins (four loops)   45 deg min     51.1 deg     ff_hot    extracted amp
+Amplifier DC loop gain                60 dB min      64.5 dB      ff_hot    extracted amp
+Amplifier open-loop HD3               -56 dBc        -65.1 dBc    ss_hot    extracted amp
+THD of the resistor-only deck         -100 dBc       -183.5 dBc   tt        resistors only
+===================================== ============== ============ ========= =================
+
+The buffer output impedance at 100 MHz is the one row not met. It is a
+budget of the plan that serves the gain, bandwidth and THD rows, which are
+met at every corner, and it stays on the pending list with three recorded
+attempts (design notes, Sections 2.5 and 2.8).
+
+The model testbench prints, beside its row, the model's own figures at each
+corner. The table gives the worst of each over the five corners, from the
+same run.
+
+=========================================== ============ =======
+Model figure                                Worst        Corner
+=========================================== ============ =======
+Gain error at 1 MHz, every code             0.030 dB     ss_cold
+Lowest -3 dB bandwidth                      125.9 MHz    ss_hot
+Magnitude against transistors, 1 to 40 MHz  1.78 dB      ss_cold
+Input noise, 1 to 12 MHz, 18 dB             14.5 nV/rtHz ss_hot
+Wake-up                                     292.5 ns     ss_cold
+=========================================== ============ =======
+
+The model testbench's own transistor runs differ from the rows' testbenches
+in two ways. Its wake-up transient holds en low for 1 us from a power-down
+operating point, where the wakeup testbench holds it for 10 us with the tone
+applied, and at ss_cold the transistors then took 292.5 ns against 189 ns
+(the model follows the transistors there by its fit). Its noise average over
+1 to 12 MHz is taken on log-spaced points, so it reads up to 0.5 nV/rtHz
+above the noise row's linear average at the same corner.
+
+7. Typical curves
+=================
+
+The gain at every code, the wake-up and the noise density at tt come from
+transistor runs of the extracted core. The response and wake-up plots are
+written by ``doc/plots.py`` from the tt runs of the release attempt above, and
+the noise plot from the tt transistor and model runs of the model testbench
+that ``make records`` made (Section 8).
 
 .. image:: response.png
 
 .. image:: wakeup.png
 
+.. image:: noise.png
+
 The response is not flat up to the -3 dB point. The differential loop crosses
 over near 80 MHz with only about 1.9 of loop gain at 30 MHz, so the gain droops
-below its 1 MHz value inside the passband and then peaks above 40 MHz. In the
-sign-off run above, the bw testbench gave a worst droop of 1.29 dB up to
-40 MHz (code 3, ss_cold) and a worst peak of 3.07 dB above it (code 0,
-ss_cold), with a lowest -3 dB bandwidth of 128.4 MHz (ss_hot). Every bw run
-prints both figures as droop_max_db and peak_max_db.
+below its 1 MHz value inside the passband and then peaks above 40 MHz, as the
+droop and peak rows of Section 6 give.
+
+8. Model records
+================
+
+Records too long for CI run on the Verilog-A model (Section 11), fitted at tt
+and at ss_hot, the corner of the worst THD. ``make records`` fits each corner
+afresh with ``signoff sim signoff/rumba_gain.toml model --corner CORNER`` and
+then runs ``rumba/records.py``, which writes the figures to ``doc/im3.csv``,
+``doc/thd.csv`` and ``doc/burst.csv`` and one plot each. Each file's header
+names the corners and the run that made the parameters. Every figure in this
+section comes from the model.
+
+Two tones 1 MHz apart, each 1 Vpp differential at the output (2 Vpp together),
+are swept from 2 to 40 MHz at 0 and 18 dB. The larger third-order product is
+given against one tone.
+
+.. image:: im3.png
+
+At tt the products lie at -75.6 dBc at 2 MHz and -71.9 dBc at 40 MHz for
+0 dB, and at -95.2 and -72.9 dBc for 18 dB. At ss_hot they rise to -70.7 and
+-65.6 dBc for 0 dB and -88.2 and -65.6 dBc for 18 dB. The products rise with
+frequency because the loop gain that suppresses the amplifier's own
+distortion falls, and at 18 dB, where the buffer and input arms see a small
+input, that is nearly all of them.
+
+A single tone at 2 Vpp differential output is swept from 1 to 20 MHz.
+
+.. image:: thd.png
+
+At 5 MHz the model gives -72.6 dBc (0 dB) and -81.2 dBc (18 dB) at tt, and
+-67.5 and -74.1 dBc at ss_hot, where the THD rows give -66.8 and -74.8 dBc
+on the transistors. At 20 MHz it gives -60.5 and -60.0 dBc at ss_hot. The
+specification sets THD at 5 MHz only.
+
+In the burst record en is high for 1.6 us of every 3.2 us, and the code
+changes 0.4 us into every off time, through 0, 18, 6, 14, 2 and 10 dB. The
+input follows the code so that every burst gives a 5 MHz tone of 1 Vpp
+differential at the output. Each wake-up is judged as the wake-up row
+judges it (1 % amplitude, 10 mV common mode, 1 us limit).
+
+.. image:: burst.png
+
+Every one of the twelve wake-ups (six bursts at each corner) meets the limit:
+147.0 ns at tt and 177.5 ns at ss_hot at every code, the common mode setting
+the time. The model's wake-up does not depend on the code (Section 11). The
+mean supply power over the record is 12.6 mW at tt and 10.8 mW at ss_hot,
+half of the active power at 50 % duty.
+
+9. Layout
+=========
 
 The drawn blocks are shown below (``doc/layout_png.py``, make layout-plots):
-curamp, cmfb and srn.
+curamp, cmfb and srn. srn is placed twice, once for each side.
 
 .. image:: layout_curamp.png
 
@@ -123,23 +283,80 @@ curamp, cmfb and srn.
 
 .. image:: layout_srn.png
 
-5. Blocks
-=========
+10. Application circuit
+=======================
+
+The macro is characterised in the circuit below, which every testbench
+builds (benches/testbench.inc).
+
+::
+
+    line interface                                   12-bit ADC
+      0.9 V CM --[50 ohm]-- inp           outp --+-- ADC input (2 pF)
+      0.9 V CM --[50 ohm]-- inn           outn --+-- ADC input (2 pF)
+                                          vocm --[1 kohm]-- ADC reference, vdd/2
+      code and enable logic, CMOS levels at vdd, 2 ns edges: g0..g8, en
+      vdd 3.0 to 3.6 V, vss ground
+
+The inputs must sit at a common mode of 0.9 V from a source of 50 ohm per side
+or less; the input buffers draw no DC current. Each output drives up to 2 pF
+of ADC sampling capacitance. vocm is a reference input that draws no DC
+current, and it may come from the ADC's reference through 1 kohm. The code
+and enable pins are CMOS inputs at vdd.
+
+11. Behavioural model
+=====================
+
+``model/rumba_gain.va`` is a continuous-time Verilog-A model for OpenVAF with
+the macro's pins in the macro's order (``make model`` compiles it to
+``build/model/rumba_gain.osdi``). Its equations, with the input conductance
+G as the sum of the arms that are on and every quantity normalised to 1/Rf,
+are given below.
+
+=========================== ==========================================================================
+Quantity                    Model
+=========================== ==========================================================================
+Gain                        G = arm0 + sum of arm1..arm9 whose pin is high
+Closed-loop poles           w0^2 = (2 pi f0)^2 (ydiv + 2)/(ydiv + 1 + G), Q = q0 + q1 (G - 1)
+Loop                        integrator at w0 Q, second pole at w0/Q
+Third-order terms           u = v - b3 v^3 at the input, vout = x - c3 x^3 inside the loop
+Noise                       input (white, flicker) and summing node (white, flicker)
+Common mode                 outputs about vocm, at vcm_off while off
+Wake-up                     two first-order lags for the signal (tau_sig) and the common mode (tau_cm)
+Supply                      idd while en is high
+=========================== ==========================================================================
+
+The pins act through smooth thresholds at vdd/2, and the model has no events.
+The model testbench fits every parameter at its corner from transistor runs of
+the extracted core: the arms from the gain at 1 MHz of each code, the four
+pole parameters from the magnitude of all ten codes between 1 MHz and 1.3
+times each bandwidth, b3 and c3 from the 5 MHz third harmonic at codes 0 and
+9, the four noise parameters from .noise at codes 0 and 9, the lags and the
+off level from a wake-up transient at code 0, and idd from the operating
+point. It then runs the model through the same testbenches and prints the
+worst per-code bandwidth error as the model row. The model has two poles, so
+it has neither the passband droop nor the excess phase of the circuit, its
+wake-up does not depend on the code, and it drives its outputs to the off
+level in power-down where the macro's outputs float (design notes,
+Section 6).
+
+12. Blocks
+==========
 
 The macro is five leaf blocks, each an xschem schematic, joined by two
 hand-written SPICE levels (amp and rumba_gain). The table gives the supply
 current of each block at tt, from the block testbenches (buffer and amp_loop)
 and the bias generator's own run.
 
-========== ================================================================ ===========
+========== ================================================================ =========
 Block      Function                                                         Current
-========== ================================================================ ===========
+========== ================================================================ =========
 inbuf      two PMOS super-source followers, input common-mode sense         3.1 mA
 srn        one side's switched rppd network and Rf (two instances)          none
 curamp     common-gate input stage, Z branch, second stage                  4.5 mA
 cmfb       output and Z common-mode loops                                   in curamp
 bias       constant-gm generator with start-up and power-down               0.2 mA
-========== ================================================================ ===========
+========== ================================================================ =========
 
 The current amplifier's input device M1 is the same device as the buffer's
 follower (200 um by 0.5 um) at the same 0.6 mA, with its gate at the input
@@ -151,18 +368,8 @@ node. The output common mode is trimmed through the PMOS loads, and the Z common
 mode through the Z sources, each of which the CMFB can turn fully off or drive
 well past its mirror current.
 
-6. Power-down and wake-up
-=========================
-
-With en low the bias generator stops and every block pulls its mirror gates to
-the off rail, vco and vcz go to vdd, and the vcmi divider is cut. No path
-remains from vdd, vocm or the inputs, and the outputs float. With en high the
-constant-gm generator starts through its start-up branch, the bias lines settle
-and both common-mode loops and the signal loop recover. No large capacitor sits
-on a bias line except the 4 pF decoupling inside the buffer block.
-
-7. Verification
-===============
+13. Verification
+================
 
 Every figure comes from ngspice with the kit's models, through the project's
 sign-off command. The testbenches drive the inputs through 50 ohm per side,
@@ -172,9 +379,9 @@ resistance, and apply code and enable edges of 2 ns. THD uses coherent sampling
 resistor-only deck with the same settings shows the numerical floor. The
 testbenches are listed below.
 
-============= ===================================================================
+============= ===============================================================
 Testbench     What it measures
-============= ===================================================================
+============= ===============================================================
 function      en rises, then codes 0 to 9 are stepped, gain at 1 MHz per code
 gain          gain at 1 MHz, every code, AC
 bw            -3 dB bandwidth, every code, and its spread
@@ -193,16 +400,26 @@ buffer        buffer output impedance, gain, trough margin, local loop
 switch_arm    HD3 of each arm at codes 0 and 9, gain quantisation
 amp_loop      current amplifier with ideal neighbours, loop gains, DC gain
 amp_hd3       open-loop HD3 of the current amplifier
-============= ===================================================================
+model         fits the Verilog-A model at the corner from transistor runs of
+              the model_* testbenches, then runs the model through them
+============= ===============================================================
 
 The loops are measured with one voltage and one current injection at a break.
 The common-mode loops break at vco and vcz, which the core brings out at both
 ends. The other loops break at a series element inside a block, where unit
 currents into both of its ends give the injections in Norton form.
 
-8. Open items
-=============
+14. Open items and release state
+================================
 
-The drawn core, its extracted reruns, the Verilog-A model and the faults that
-come with them are not built yet. They, and every row that is not met, are
-listed in the project's pending list, which every CI run prints.
+The release attempt ``signoff run signoff/rumba_gain.toml --release`` on
+commit 780f555 ended with SIGNOFF FAIL, because a release allows nothing open.
+Its spec check passed 38 of 39 items and failed buffer_zout_hf (11.92 ohm at
+ss_hot against the plan's 10 ohm), and its faults check passed 2 of 3 and
+failed srn_r0_unit_count, whose runs gave no value because the reduced srn
+netlist does not match the patched schematic. Both are on the pending list
+with their reasons. The buffer row has three recorded attempts (design notes,
+Sections 2.5 and 2.8), but only the locked limits can mark a row out of reach,
+so it still stops a release. Every other row, the model row and the other two
+planted faults (code bus and bias resistor) passed at all five corners. The
+run took 26.5 minutes on 8 cores.

@@ -2,9 +2,9 @@
 .. notes.rst   Rumba-Gain design notes and failures met
 .. ------------------------------------------------------------------------------
 
-=====================
+=======================
 Rumba-Gain design notes
-=====================
+=======================
 
 1. Switch sizing
 ================
@@ -257,6 +257,15 @@ extraction; the reduced netlist leaves the units out and keeps their nets with
 the capacitance moved to ground. Tying them would take a Metal2 drop through
 the bottom channel.
 
+The wake-up depends on how long and from what state the macro was powered
+down. The model testbench's wake-up transient starts from a power-down
+operating point and holds en low for 1 us, and at ss_cold the extracted core
+took 292.5 ns there, against 189 ns in the wakeup testbench after 10 us of
+power-down with the tone applied (release attempt on 780f555). Both are
+inside the 1 us limit; the first is over the 300 ns stretch. The design
+review also found code 9 slower to wake than code 0. The wake-up row keeps
+the testbench that the specification describes.
+
 4. Range crossings
 ==================
 
@@ -383,3 +392,97 @@ after). Every other row moved by less than 2 %.
 
 A planted layout fault (tests/faults/srn_rf_unit_strapped.patch) straps one Rf
 unit out with a Metal1 short, and the srn configuration's LVS must fail on it.
+
+6. Behavioural model
+====================
+
+6.1 Form
+--------
+
+The Verilog-A model (model/rumba_gain.va) takes the gain as the sum of the
+arms that are on, each arm's conductance over 1/Rf fitted from the gain at
+1 MHz of the code that adds it. The dynamics are one loop with two poles, an
+integrator at w0 Q and a second pole at w0/Q, so the closed loop has the
+natural frequency w0 and quality factor Q. The input network takes
+summing-node current from the amplifier, so w0 squared falls as
+(ydiv + 2)/(ydiv + 1 + G) with the total input conductance G, and Q moves
+linearly with G. A third-order term on the input side (buffer and input arms)
+and one at the amplifier output, inside the loop, give the distortion, and the
+loop gain suppresses the second as it does in the circuit. Input noise and
+summing-node noise (white and flicker each) are fitted from .noise at codes 0
+and 9, and the wake-up is two first-order lags each for the signal and the
+output common mode.
+
+6.2 Fits that did not serve
+---------------------------
+
+The first fits, on the complex response of the tt transistor run at the ten
+codes, missed the -3 dB bandwidth by far more than the specification's 10 %.
+A loop of two poles and code-dependent current division, fitted from 1 MHz
+to 300 MHz, gave bandwidths 16 to 29 % low; a zero and a third pole in the
+loop moved them little. A separate two-pole closed loop for each code, fitted
+on magnitude and phase up to its own bandwidth, was 16 to 28 % low. The cause
+is excess phase: the circuit's response has a group delay near 2.6 ns in the
+passband (about -9.5 deg at 10 MHz at code 0) and a phase beyond -180 deg
+above 200 MHz, which two poles cannot follow, so a fit to the phase pulls the
+poles down. The loop gain that the closed loop implies is an integrator with
+a zero near 50 MHz and poles above 150 MHz, which is the droop and peak that
+the open observations describe.
+
+The fit now uses the magnitude alone, from 1 MHz to 1.3 times each code's
+bandwidth, with the four pole parameters shared by every code. At tt it
+recovers every code's bandwidth within 3 %, up to 1.5 times each bandwidth
+within 7 %, and up to 1.7 times within 9 %, so the window was set at 1.3. The
+model then has no passband droop, and its magnitude differs from the
+transistors' by up to 1.5 dB between 1 and 40 MHz (model testbench at tt,
+model_passband_error_db); it has none of the circuit's excess phase.
+
+6.3 Agreement
+-------------
+
+The model testbench fits at each corner from its own transistor runs (the
+extracted core, as every macro row) and runs the model through the same
+testbenches. The table gives three corners from the release attempt on
+commit 780f555 (the same figures as the signoff sim runs made while the
+model was built); the datasheet gives all five.
+
+========= ============ ========== ========== =========== ============
+Corner    bw error     Lowest bw  Lowest bw  HD3, 0 dB   HD3, 18 dB
+          (worst code) model      circuit    model / ckt model / ckt
+========= ============ ========== ========== =========== ============
+tt        2.5 %        148.8 MHz  151.0 MHz  -72.6/-72.1 -81.2/-80.4
+ss_hot    2.1 %        125.9 MHz  128.4 MHz  -67.5/-66.9 -74.1/-74.8
+ff_cold   2.3 %        174.6 MHz  178.3 MHz  -77.1/-76.6 -85.0/-81.9
+========= ============ ========== ========== =========== ============
+
+The model's wake-up follows the code-0 transistor run, and its lags do not
+depend on the code, although the design review found the circuit about 40 %
+slower to wake at code 9. In power-down the model drives its outputs to the
+fitted off level through its 1 ohm output resistance, where the circuit's
+outputs float near that level.
+
+6.4 Tests that failed first
+--------------------------
+
+The fitting test that recovers the two third-order terms from an RK4 run of
+the loop equations recovered c3 = 0.02 as 0.0216, 8 % high, because the
+fit takes the output's fundamental for the amplifier's and at that size the
+compression of the fundamental reaches a few percent. The test now uses
+terms of the size the circuit gives (b3 = 0.002, c3 = 0.008, where the tt
+fit gave 0.0009 and 0.0026) and recovers both within 5 %.
+
+Two signoff sim runs of the model testbench started at once in the same
+output folder: the second stopped with "another run is using" that folder.
+Each run now takes its own --out, as the record targets do.
+
+6.5 Fault on the model
+----------------------
+
+The circuit fault tests/faults/bias_resistor_short.patch draws the bias
+generator's reference resistor 18 um long instead of 22 um. With it, the
+model testbench at tt (signoff sim on a patched copy of the working tree of
+780f555) fitted a supply current of 10.33 mA against 7.61 mA, w0 at 148 MHz
+against 134 MHz and c3 of 0.0037 against 0.0026, and the lowest bandwidth
+rose from 151.0 to 164.4 MHz in both the circuit and the model; the power
+testbench read 34.1 mW against the 30 mW limit, so the active power row
+catches it.

@@ -26,10 +26,24 @@ resistors keep the loop gain nearly constant over the codes.
 
 ## Results
 
-Sign-off run of 2026-12-23 on commit aa14a91 (`make signoff`, verdict SIGNOFF
-OPEN for rumba_gain and SIGNOFF PASS for curamp, cmfb and srn) at the five
-corners tt, ss_cold, ss_hot, ff_cold and ff_hot; mismatch rows at tt with fixed
-seeds. "Where" names the corner of the worst value.
+Release attempt of 2026-12-23 on commit 780f555, `signoff run
+signoff/rumba_gain.toml --release` at the five corners tt, ss_cold, ss_hot,
+ff_cold and ff_hot, with mismatch rows at tt on fixed seeds. "Where" names
+the corner of the worst value. Its last line was
+
+```
+SIGNOFF FAIL rumba_gain (not signed off): 0 passed; failed: spec, faults; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+```
+
+because a release allows no open item, and two stand on the pending list: the
+spec check passed 38 of 39 items and failed `buffer_zout_hf` (11.92 ohm at
+ss_hot against the plan's 10 ohm, with three recorded attempts), and the
+faults check passed 2 of 3 and failed `srn_r0_unit_count` (its runs give no
+value on the drawn srn; srn's own LVS catches the same patch). Without
+`--release` the same state ends SIGNOFF OPEN, as CI shows. The locked limits
+do not mark `buffer_zout_hf` out of reach, so it stops a release until the
+circuit meets it. curamp, cmfb and srn were not part of this run; they end
+SIGNOFF PASS in CI. The run took 26.5 minutes on 8 cores.
 
 The three drawn blocks are simulated from their extracted layouts
 (capacitance only, no wire resistance): curamp and cmfb from Magic's
@@ -71,7 +85,7 @@ about 1.5 dB on the schematic, 2.29 dB with curamp and cmfb extracted, and
 | phase margin of the super-source-follower local loop, loaded by the 18 dB input network | at least 45 | 49.437 | deg | ff_cold | 49.437 | 55.788 | met on the schematic |
 | phase margin of the common-gate input stage local feedback loop | at least 45 | 68.368 | deg | ss_cold | 68.368 | 72.571 | met on the schematic |
 | bias current after supply ramps from zero state, over its value from a started state | at least 0.99, at most 1.01 | 1 |  | ss_hot | 1 | 1 | met on the schematic |
-| Verilog-A model against transistors, worst per-code -3 dB bandwidth error | at most 10 |  | % |  |  |  | not measured |
+| Verilog-A model against transistors, worst per-code -3 dB bandwidth error | at most 10 | 2.783 | % | ss_cold | 2.056 | 2.783 | met on the schematic |
 | thd_0db_stretch | at most -70 | -66.776 | dBc | ss_hot | -76.766 | -66.776 | missed on the schematic (stretch) |
 | thd_18db_stretch | at most -70 | -74.758 | dBc | ss_hot | -81.86 | -74.758 | met on the schematic (stretch) |
 | wakeup_stretch | at most 300 | 189 | ns | ss_cold | 104.5 | 189 | met on the schematic (stretch) |
@@ -95,8 +109,14 @@ about 1.5 dB on the schematic, 2.29 dB with curamp and cmfb extracted, and
 | both outputs within 20 mV of vocm 2 us after release from near vdd and from near vss | at least 1 | 1 |  | tt | 1 | 1 | met |
 | open-loop HD3 of the current amplifier, 1 V peak differential output at 5 MHz into Rf and 2 pF | at most -56 | -65.059 | dBc | ss_hot | -70.63 | -65.059 | met |
 
-Rows that are not met, and parts that are not built yet, are listed in
-`signoff/pending`, which every CI run prints.
+The model row compares the Verilog-A model, fitted at each corner by the
+`model` testbench from transistor runs of the extracted core, with those
+runs. The model's own figures, its records (two-tone IM3, THD against
+frequency and duty-cycled bursts) and their runs are in the datasheet,
+Sections 6, 8 and 11.
+
+Rows that are not met are listed in `signoff/pending`, which every CI run
+prints.
 
 ## Commands
 
@@ -111,6 +131,8 @@ schematics).
 | `make layout` | builds the drawn blocks from `layout/*.tcl` into `build/layout` |
 | `make reduced` | writes the reduced srn netlist that the macro rows simulate (`rumba/reduce.py`) from Magic's extraction |
 | `make layout-plots` | writes `doc/layout_*.png` from the extracted GDS views |
+| `make model` | compiles `model/rumba_gain.va` with OpenVAF into `build/model/rumba_gain.osdi` |
+| `make records` | fits the model at tt and ss_hot, then writes the IM3, THD and burst records (`make im3`, `make thd`, `make burst`) into `doc/` (outside CI) |
 | `make headroom` | least Vds - Vdsat of every device over a 2 Vpp cycle, at the corners and range crossings (outside CI) |
 | `make crossings` | block testbenches at the range crossings (outside CI) |
 
@@ -128,8 +150,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `cells/` | leaf blocks as xschem schematics (inbuf, srn, curamp, cmfb, bias) |
 | `layout/` | Magic Tcl scripts of the drawn blocks (curamp, cmfb, srn) |
 | `spice/` | hand-written levels above them (amp, rumba_gain) |
+| `model/` | Verilog-A model of the macro, for OpenVAF |
 | `benches/` | ngspice testbenches, one for each sign-off bench |
-| `rumba/` | measurement code used by the testbench post scripts (THD, bandwidth, wake-up, tone gain), the reduction of the extracted srn netlist, and the headroom and crossing runners |
-| `tests/` | pytest tests of the measurement code, and planted faults in `tests/faults/` |
+| `rumba/` | measurement code used by the testbench post scripts (THD, bandwidth, wake-up, tone gain), the reduction of the extracted srn netlist, the model fit (`model.py`) and records (`records.py`), and the headroom and crossing runners |
+| `tests/` | pytest tests of the measurement and fitting code, and planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review and design notes |
+| `doc/` | datasheet, design review, design notes, and the model records with their plots |
