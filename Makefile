@@ -93,9 +93,10 @@ CROSSING_BENCHES := buffer switch_arm amp_loop amp_hd3 startup pdown_held latch
 crossings: netlists
 	$(PYTHON) -m rumba.crossing $(CROSSING_BENCHES)
 
-# Records on the fitted model, outside CI: two-tone IM3 and duty-cycled
-# bursts at tt and at ss_hot, the corner of the worst THD. Each corner's
-# parameters come from a fresh run of the model testbench there.
+# Records on the fitted model, outside CI: two-tone IM3, THD against
+# frequency and duty-cycled bursts at tt and at ss_hot, the corner of the
+# worst THD. Each corner's parameters come from a fresh run of the model
+# testbench there.
 RECORD_CORNERS := tt ss_hot
 
 records: im3 thd burst
