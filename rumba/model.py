@@ -287,6 +287,20 @@ def simulate(text, folder, spiceinit=None):
     return log
 
 
+BENCHES = ["model_ac.sp", "model_noise.sp", "model_thd.sp", "model_wake.sp"]
+
+
+def run_benches(dut, folder):
+    """Every fit testbench around one device, its records gathered in folder. Returns the logs."""
+    logs = []
+    for bench in BENCHES:
+        own = folder / bench[:-3]
+        logs.append(simulate(deck(dut, bench), own))
+        for path in own.glob("*.txt"):
+            path.rename(folder / path.name)
+    return logs
+
+
 def responses(folder):
     frequency, found = None, []
     for code in CODES:
@@ -335,7 +349,7 @@ def fit(folder):
     params |= fit_noise(noise_frequency, [density0, density9], [gains[0], gains[9]], float(os.environ["SIGNOFF_TEMP"]))
     woken = wake_record(folder)
     params |= fit_wake(woken["t_signal_ns"], woken["t_cm_ns"], woken["vcm_off"], woken["cm_final"])
-    return params, frequency, found, gains
+    return params
 
 
 def figures(folder, prefix):
@@ -370,21 +384,13 @@ def main(argv=None):
 
         # transistors
         circuit = folder / "transistors"
-        logs = [simulate(deck(transistor_dut(), bench), circuit / bench[:-3])
-                for bench in ("model_ac.sp", "model_noise.sp", "model_thd.sp", "model_wake.sp")]
-        for bench in ("model_ac", "model_noise", "model_thd", "model_wake"):
-            for path in (circuit / bench).glob("*.txt"):
-                path.rename(circuit / path.name)
-        params, *_ = fit(circuit)
+        logs = run_benches(transistor_dut(), circuit)
+        params = fit(circuit)
         params["idd"] = read_figure(logs[0], "idd_a")
 
         # model, through the same testbenches
         model = folder / "model"
-        dut = model_dut(params, vdd, temp)
-        for bench in ("model_ac.sp", "model_noise.sp", "model_thd.sp", "model_wake.sp"):
-            simulate(deck(dut, bench), model / bench[:-3])
-            for path in (model / bench[:-3]).glob("*.txt"):
-                path.rename(model / path.name)
+        run_benches(model_dut(params, vdd, temp), model)
         (folder / "params.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in params.items()))
 
         measured = figures(circuit, "transistor_")

@@ -141,7 +141,8 @@ def im3(corners, out):
     text += "corner,gain_db,tone1_mhz,tone2_mhz,tone_peak_v,im3_dbc,oip3_dbv\n"
     text += "".join(f"{c},{g},{f1},{f2},{v:.4f},{i:.2f},{o:.2f}\n" for c, g, f1, f2, v, i, o in rows)
     (out / "im3.csv").write_text(text)
-    plot_im3(rows, corners, out / "im3.png")
+    plot_sweep(rows, corners, out / "im3.png", 5, "lower tone (MHz), second tone 1 MHz above", "IM3 (dBc)",
+               "Two-tone IM3, 2 Vpp differential output (model)")
     return rows
 
 
@@ -161,7 +162,8 @@ def thd(corners, out):
     text += "corner,gain_db,tone_mhz,fundamental_v,thd_dbc,hd3_dbc\n"
     text += "".join(f"{c},{g},{f},{v:.4f},{t:.2f},{h:.2f}\n" for c, g, f, v, t, h in rows)
     (out / "thd.csv").write_text(text)
-    plot_thd(rows, corners, out / "thd.png")
+    plot_sweep(rows, corners, out / "thd.png", 4, "tone (MHz)", "THD (dBc)",
+               "THD at 2 Vpp differential output (model)")
     return rows
 
 
@@ -201,7 +203,8 @@ def burst(corners, out):
 # ==============================================================================
 
 
-def plot_im3(rows, corners, path):
+def plot_sweep(rows, corners, path, column, xlabel, ylabel, title):
+    """One curve a corner and gain (rows hold corner, gain, frequency first) of one column."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -210,32 +213,11 @@ def plot_im3(rows, corners, path):
     for corner in corners:
         for gain, style in ((0, "-o"), (18, "--s")):
             chosen = [row for row in rows if row[0] == corner and row[1] == gain]
-            axes.plot([row[2] for row in chosen], [row[5] for row in chosen], style, markersize=3,
+            axes.plot([row[2] for row in chosen], [row[column] for row in chosen], style, markersize=3,
                       label=f"{gain} dB, {corner}")
-    axes.set_xlabel("lower tone (MHz), second tone 1 MHz above")
-    axes.set_ylabel("IM3 (dBc)")
-    axes.set_title("Two-tone IM3, 2 Vpp differential output (model)", fontsize=10)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-
-
-def plot_thd(rows, corners, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
-    for corner in corners:
-        for gain, style in ((0, "-o"), (18, "--s")):
-            chosen = [row for row in rows if row[0] == corner and row[1] == gain]
-            axes.plot([row[2] for row in chosen], [row[4] for row in chosen], style, markersize=3,
-                      label=f"{gain} dB, {corner}")
-    axes.set_xlabel("tone (MHz)")
-    axes.set_ylabel("THD (dBc)")
-    axes.set_title("THD at 2 Vpp differential output (model)", fontsize=10)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
