@@ -345,18 +345,19 @@ Section 6).
 
 The macro is five leaf blocks, each an xschem schematic, joined by two
 hand-written SPICE levels (amp and rumba_gain). The table gives the supply
-current of each block at tt, from the block testbenches (buffer and amp_loop)
-and the bias generator's own run.
+current of each block at tt from the block testbenches of the release attempt
+on 780f555: the buffer testbench (inbuf and the bias generator that feeds it,
+both schematic) and the amp_loop testbench (curamp and cmfb, extracted).
 
-========== ================================================================ =========
+========== ================================================================ =================
 Block      Function                                                         Current
-========== ================================================================ =========
-inbuf      two PMOS super-source followers, input common-mode sense         3.1 mA
+========== ================================================================ =================
+inbuf      two PMOS super-source followers, input common-mode sense         3.3 mA with bias
 srn        one side's switched rppd network and Rf (two instances)          none
-curamp     common-gate input stage, Z branch, second stage                  4.5 mA
+curamp     common-gate input stage, Z branch, second stage                  4.5 mA with cmfb
 cmfb       output and Z common-mode loops                                   in curamp
-bias       constant-gm generator with start-up and power-down               0.2 mA
-========== ================================================================ =========
+bias       constant-gm generator with start-up and power-down               in inbuf
+========== ================================================================ =================
 
 The current amplifier's input device M1 is the same device as the buffer's
 follower (200 um by 0.5 um) at the same 0.6 mA, with its gate at the input

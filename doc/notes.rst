@@ -416,8 +416,10 @@ output common mode.
 6.2 Fits that did not serve
 ---------------------------
 
-The first fits, on the complex response of the tt transistor run at the ten
-codes, missed the -3 dB bandwidth by far more than the specification's 10 %.
+The first fits were tried by hand on the complex response of the extracted
+core at tt and the ten codes (one ac sweep of the model testbench's form, run
+on the working tree of commit 43aebc6 with signoff's tt header and netlists),
+and missed the -3 dB bandwidth by far more than the specification's 10 %.
 A loop of two poles and code-dependent current division, fitted from 1 MHz
 to 300 MHz, gave bandwidths 16 to 29 % low; a zero and a third pole in the
 loop moved them little. A separate two-pole closed loop for each code, fitted
@@ -430,12 +432,13 @@ a zero near 50 MHz and poles above 150 MHz, which is the droop and peak that
 the open observations describe.
 
 The fit now uses the magnitude alone, from 1 MHz to 1.3 times each code's
-bandwidth, with the four pole parameters shared by every code. At tt it
-recovers every code's bandwidth within 3 %, up to 1.5 times each bandwidth
-within 7 %, and up to 1.7 times within 9 %, so the window was set at 1.3. The
+bandwidth, with the four pole parameters shared by every code. On the same
+hand run it recovers every code's bandwidth within 3 %, up to 1.5 times each
+bandwidth within 7 %, and up to 1.7 times within 9 %, so the window was set
+at 1.3. The
 model then has no passband droop, and its magnitude differs from the
-transistors' by up to 1.5 dB between 1 and 40 MHz (model testbench at tt,
-model_passband_error_db); it has none of the circuit's excess phase.
+transistors' by up to 1.5 dB between 1 and 40 MHz (model testbench at tt
+in the release attempt on 780f555, model_passband_error_db); it has none of the circuit's excess phase.
 
 6.3 Agreement
 -------------
@@ -462,14 +465,14 @@ fitted off level through its 1 ohm output resistance, where the circuit's
 outputs float near that level.
 
 6.4 Tests that failed first
---------------------------
+---------------------------
 
 The fitting test that recovers the two third-order terms from an RK4 run of
 the loop equations recovered c3 = 0.02 as 0.0216, 8 % high, because the
 fit takes the output's fundamental for the amplifier's and at that size the
 compression of the fundamental reaches a few percent. The test now uses
-terms of the size the circuit gives (b3 = 0.002, c3 = 0.008, where the tt
-fit gave 0.0009 and 0.0026) and recovers both within 5 %.
+terms of the size the circuit gives (b3 = 0.002, c3 = 0.008, where the model
+testbench at tt on the extracted core gave 0.0009 and 0.0026) and recovers both within 5 %.
 
 Two signoff sim runs of the model testbench started at once in the same
 output folder: the second stopped with "another run is using" that folder.
@@ -480,8 +483,8 @@ Each run now takes its own --out, as the record targets do.
 
 The circuit fault tests/faults/bias_resistor_short.patch draws the bias
 generator's reference resistor 18 um long instead of 22 um. With it, the
-model testbench at tt (signoff sim on a patched copy of the working tree of
-780f555) fitted a supply current of 10.33 mA against 7.61 mA, w0 at 148 MHz
+model testbench at tt (signoff sim on a patched copy of the working tree
+just before commit 780f555, extracted core) fitted a supply current of 10.33 mA against 7.61 mA, w0 at 148 MHz
 against 134 MHz and c3 of 0.0037 against 0.0026, and the lowest bandwidth
 rose from 151.0 to 164.4 MHz in both the circuit and the model; the power
 testbench read 34.1 mW against the 30 mW limit, so the active power row
