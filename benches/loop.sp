@@ -7,6 +7,12 @@
 * the element follows because it is the only path between its ends, and the
 * pair of currents is the Norton form of the series break. The differential
 * loop uses the first Rf unit of each side, driven antisymmetrically.
+*
+* A phase margin alone misses a resonant pole pair above crossover, so the
+* differential loop also gives its gain margin and the least distance of T
+* from -1, at 2 pF and at 1 pF per output. At codes 0 and 9 the closed loop
+* from the inputs runs beside G T/(1 + T) in the same deck: its excess over
+* that prediction is signal that reaches S outside the loop.
 
 .include ../spice/rumba_gain.spice
 .include code.inc
@@ -14,16 +20,17 @@
 vdd     vdd  0 {vdd}
 vref    vref 0 {vdd / 2}
 rvocm   vref vocm 1k
-vinp    sinp 0 dc 0.9
-vinn    sinn 0 dc 0.9
+vinp    sinp 0 dc 0.9 ac 0
+vinn    sinn 0 dc 0.9 ac 0
 rsp     sinp inp 50
 rsn     sinn inn 50
 ven     en   0 {vdd}
 
 xdut    inp inn outp outn vocm en g0 g1 g2 g3 g4 g5 g6 g7 g8 vdd 0
 +       vco_amp vco_cmfb vcz_amp vcz_cmfb rumba_gain_core
-cloadp  outp 0 2p
-cloadn  outn 0 2p
+.param cload=2p
+cloadp  outp 0 {cload}
+cloadn  outn 0 {cload}
 
 * common-mode loop breaks
 vbro    vco_amp vco_cmfb dc 0 ac 0
@@ -58,64 +65,138 @@ let vzcm = (v(xdut.xamp.zp) + v(xdut.xamp.zn)) / 2
 echo "vzcm = $&vzcm"
 
 set pm_dm = 180
+set pm_dm_light = 180
 set pm_buf = 180
 set pm_in = 180
-foreach k 0 1 2 3 4 5 6 7 8 9
-  alterparam code=$k
-  reset
-
-  * differential loop
-  alter @idp[acmag] = 1
-  alter @idn[acmag] = 1
-  alter @idn[acphase] = 180
-  ac $fsweep
-  let zdd = (v(outn) - v(outp)) / 2
-  let zgd = (v("xdut.xsrnp.rf[1]") - v("xdut.xsrnn.rf[1]")) / 2
-  set first = $curplot
-  alter @idp[acmag] = 0
-  alter @idn[acmag] = 0
-  alter @igp[acmag] = 1
-  alter @ign[acmag] = 1
-  alter @ign[acphase] = 180
-  ac $fsweep
-  alter @igp[acmag] = 0
-  alter @ign[acmag] = 0
-  let zdg = (v(outn) - v(outp)) / 2
-  let zgg = (v("xdut.xsrnp.rf[1]") - v("xdut.xsrnn.rf[1]")) / 2
-  let t = tser({$first}.zdd, {$first}.zgd, zdg, zgg)
-  let tmag = mag(t)
-  let tph = 180 / pi * cph(t)
-  meas ac fc_dm when tmag=1 fall=1
-  meas ac ph_dm find tph when tmag=1 fall=1
-  let pm = 180 + ph_dm
-  echo "pm_dm{$k}_deg = $&pm"
-  if pm < $pm_dm
-    set pm_dm = "$&pm"
+set gm_dm = 1e3
+set omt_dm = 1e3
+set cl_excess = -1e3
+set lost = 0
+foreach load 2e-12 1e-12
+  alterparam cload=$load
+  if $load > 1.5e-12
+    set codes = ( 0 1 2 3 4 5 6 7 8 9 )
+    set tag = ""
+  else
+    set codes = ( 0 9 )
+    set tag = "_light"
   end
+  foreach k $codes
+    alterparam code=$k
+    reset
 
-  * buffer loop
-  alter @ibd[acmag] = 1
-  ac $fsweep
-  let zdd = v(xdut.xbuf.drain_p)
-  let zgd = v(xdut.xbuf.shunt_p)
-  set first = $curplot
-  alter @ibd[acmag] = 0
-  alter @ibg[acmag] = 1
-  ac $fsweep
-  alter @ibg[acmag] = 0
-  let zdg = v(xdut.xbuf.drain_p)
-  let zgg = v(xdut.xbuf.shunt_p)
-  let t = tser({$first}.zdd, {$first}.zgd, zdg, zgg)
-  let tmag = mag(t)
-  let tph = 180 / pi * cph(t)
-  meas ac fc_buf when tmag=1 fall=1
-  meas ac ph_buf find tph when tmag=1 fall=1
-  let pm = 180 + ph_buf
-  echo "pm_buffer{$k}_deg = $&pm"
-  if pm < $pm_buf
-    set pm_buf = "$&pm"
+    * differential loop
+    alter @idp[acmag] = 1
+    alter @idn[acmag] = 1
+    alter @idn[acphase] = 180
+    ac $fsweep
+    let zdd = (v(outn) - v(outp)) / 2
+    let zgd = (v("xdut.xsrnp.rf[1]") - v("xdut.xsrnn.rf[1]")) / 2
+    set first = $curplot
+    alter @idp[acmag] = 0
+    alter @idn[acmag] = 0
+    alter @igp[acmag] = 1
+    alter @ign[acmag] = 1
+    alter @ign[acphase] = 180
+    ac $fsweep
+    alter @igp[acmag] = 0
+    alter @ign[acmag] = 0
+    let zdg = (v(outn) - v(outp)) / 2
+    let zgg = (v("xdut.xsrnp.rf[1]") - v("xdut.xsrnn.rf[1]")) / 2
+    let t = tser({$first}.zdd, {$first}.zgd, zdg, zgg)
+    set second = $curplot
+    let tmag = mag(t)
+    let tdb = db(t)
+    let tph = 180 / pi * cph(t)
+    meas ac fc_dm when tmag=1 fall=1
+    meas ac ph_dm find tph when tmag=1 fall=1
+    let pm = 180 + ph_dm
+    echo "pm_dm{$k}{$tag}_deg = $&pm"
+    if $load > 1.5e-12
+      if pm < $pm_dm
+        set pm_dm = "$&pm"
+      end
+    else
+      if pm < $pm_dm_light
+        set pm_dm_light = "$&pm"
+      end
+    end
+
+    * gain margin and least abs(1 + T); a failed meas keeps the old value
+    let tdb_180 = 1e9
+    meas ac tdb_180 find tdb when tph=-180 fall=1
+    if tdb_180 > 1e8
+      echo "Error: the loop phase at code $k never reaches -180 deg"
+      set lost = 1
+    else
+      let gm = -tdb_180
+      echo "gm_dm{$k}{$tag}_db = $&gm"
+      if gm < $gm_dm
+        set gm_dm = "$&gm"
+      end
+    end
+    let omt = mag(1 + t)
+    meas ac omt_low min omt from=1e6 to=2e9
+    echo "omt_min{$k}{$tag} = $&omt_low"
+    if omt_low < $omt_dm
+      set omt_dm = "$&omt_low"
+    end
+
+    * closed loop beside G T/(1 + T), codes 0 and 9
+    if ($k = 0) | ($k = 9)
+      alter @vinp[acmag] = 0.5
+      alter @vinn[acmag] = 0.5
+      alter @vinn[acphase] = 180
+      ac $fsweep
+      alter @vinp[acmag] = 0
+      alter @vinn[acmag] = 0
+      let hdb = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+      let pdb = db({$second}.t / (1 + {$second}.t))
+      let h1 = 1e9
+      let p1 = 1e9
+      meas ac h1 find hdb at=1e6
+      meas ac p1 find pdb at=1e6
+      let excess = hdb - pdb - (h1 - p1)
+      let ex_max = 1e9
+      meas ac ex_max max excess from=1e6 to=150e6
+      if (h1 > 1e8) | (p1 > 1e8) | (ex_max > 1e8)
+        echo "Error: no closed-loop excess at code $k"
+        set lost = 1
+      else
+        echo "cl_excess{$k}{$tag}_db = $&ex_max"
+        if ex_max > $cl_excess
+          set cl_excess = "$&ex_max"
+        end
+      end
+    end
+
+    * buffer loop, 2 pF only
+    if $load > 1.5e-12
+      alter @ibd[acmag] = 1
+      ac $fsweep
+      let zdd = v(xdut.xbuf.drain_p)
+      let zgd = v(xdut.xbuf.shunt_p)
+      set first = $curplot
+      alter @ibd[acmag] = 0
+      alter @ibg[acmag] = 1
+      ac $fsweep
+      alter @ibg[acmag] = 0
+      let zdg = v(xdut.xbuf.drain_p)
+      let zgg = v(xdut.xbuf.shunt_p)
+      let t = tser({$first}.zdd, {$first}.zgd, zdg, zgg)
+      let tmag = mag(t)
+      let tph = 180 / pi * cph(t)
+      meas ac fc_buf when tmag=1 fall=1
+      meas ac ph_buf find tph when tmag=1 fall=1
+      let pm = 180 + ph_buf
+      echo "pm_buffer{$k}_deg = $&pm"
+      if pm < $pm_buf
+        set pm_buf = "$&pm"
+      end
+    end
   end
 end
+alterparam cload=2e-12
 
 * input-stage loop, codes 0 and 9
 foreach k 0 9
@@ -184,6 +265,12 @@ let pm_zcm_deg = 180 + ph_zcm
 echo "pm_zcm_deg = $&pm_zcm_deg"
 
 echo "pm_dm_deg = $pm_dm"
+echo "pm_dm_light_deg = $pm_dm_light"
+if $lost = 0
+  echo "gm_dm_db = $gm_dm"
+  echo "omt_min = $omt_dm"
+  echo "cl_excess_db = $cl_excess"
+end
 echo "pm_buffer_deg = $pm_buf"
 echo "pm_input_deg = $pm_in"
 .endc

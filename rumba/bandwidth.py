@@ -37,14 +37,14 @@ def corner_frequency(frequency, gain_db, reference_hz, drop_db=3.0):
 
 
 def passband(frequency, gain_db, reference_hz, edge_hz):
-    """Deepest droop below the reference gain up to edge_hz, and highest peak above edge_hz, in dB."""
+    """Deepest droop below the reference gain up to edge_hz, and highest peak anywhere above reference_hz, in dB."""
     frequency = np.asarray(frequency, dtype=float)
     gain_db = np.asarray(gain_db, dtype=float)
     if not frequency[0] <= reference_hz < edge_hz < frequency[-1]:
         raise MeasureError(f"reference {reference_hz:g} Hz and edge {edge_hz:g} Hz must lie inside the sweep, in order")
     reference = float(np.interp(math.log10(reference_hz), np.log10(frequency), gain_db))
     inside = (frequency >= reference_hz) & (frequency <= edge_hz)
-    above = frequency > edge_hz
+    above = frequency >= reference_hz
     return {"droop_db": reference - float(np.min(gain_db[inside])),
             "peak_db": float(np.max(gain_db[above])) - reference}
 
@@ -65,15 +65,22 @@ def main(argv=None):
     parser.add_argument("files", nargs="+", help="wrdata of frequency and gain in dB, codes in order")
     parser.add_argument("--reference", type=float, default=1e6)
     parser.add_argument("--edge", type=float, default=40e6, help="end of the passband for the droop")
+    parser.add_argument("--light", nargs="*", default=[],
+                        help="wrdata at the lighter load, codes in order, for the droop and peak alone")
     parser.add_argument("--prefix", default="")
     args = parser.parse_args(argv)
     try:
         found, shapes = [], []
-        for path in args.files:
-            frequency, gains, _ = read_wrdata(path)
-            for column in range(gains.shape[1]):
-                found.append(corner_frequency(frequency, gains[:, column], args.reference))
-                shapes.append(passband(frequency, gains[:, column], args.reference, args.edge))
+        for light, paths in enumerate([args.files, args.light]):
+            code = 0
+            for path in paths:
+                frequency, gains, _ = read_wrdata(path)
+                for column in range(gains.shape[1]):
+                    if not light:
+                        found.append(corner_frequency(frequency, gains[:, column], args.reference))
+                    shape = passband(frequency, gains[:, column], args.reference, args.edge)
+                    shapes.append(dict(shape, code=code, light=light))
+                    code += 1
         worst = over_codes(found)
     except MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)
@@ -84,9 +91,10 @@ def main(argv=None):
     print(f"{args.prefix}bw_min_code = {worst['code_min']}")
     print(f"{args.prefix}bw_spread = {worst['bw_spread']:.6g}")
     for key in ("droop_db", "peak_db"):
-        code = max(range(len(shapes)), key=lambda index: shapes[index][key])
-        print(f"{args.prefix}{key[:-3]}_max_db = {shapes[code][key]:.6g}")
-        print(f"{args.prefix}{key[:-3]}_max_code = {code}")
+        shape = max(shapes, key=lambda item: item[key])
+        print(f"{args.prefix}{key[:-3]}_max_db = {shape[key]:.6g}")
+        print(f"{args.prefix}{key[:-3]}_max_code = {shape['code']}")
+        print(f"{args.prefix}{key[:-3]}_max_light = {shape['light']}")
     return 0
 
 

@@ -53,9 +53,11 @@ def test_passband_droop_and_peak():
 
 
 def test_passband_signs():
-    # A response that rises in band has no droop, and one that falls has a negative peak
-    assert bandwidth.passband(FREQUENCY, shaped(-0.5, 0.0), 1e6, 40e6)["droop_db"] == pytest.approx(0.0, abs=1e-9)
-    assert bandwidth.passband(FREQUENCY, one_pole(50e6), 1e6, 40e6)["peak_db"] < -2.0
+    # A response that rises in band has no droop, and its in-band rise is a peak
+    found = bandwidth.passband(FREQUENCY, shaped(-0.5, 0.0), 1e6, 40e6)
+    assert found["droop_db"] == pytest.approx(0.0, abs=1e-9)
+    assert found["peak_db"] == pytest.approx(0.5, abs=0.02)
+    assert bandwidth.passband(FREQUENCY, one_pole(50e6), 1e6, 40e6)["peak_db"] < 0.01
 
 
 def test_passband_edge_outside_sweep():
@@ -109,7 +111,27 @@ def test_cli_worst_droop_and_peak_both_orders(tmp_path, capsys):
         assert int(printed["droop_max_code"]) == 1 - order
 
 
+def test_cli_light_load_counts_for_shape_only(tmp_path, capsys):
+    for name, pole, dip, peak in [("heavy", 70e6, 0.2, 0.0), ("light", 1e9, 1.5, 1.4)]:
+        with open(tmp_path / f"{name}.txt", "w") as handle:
+            handle.write("frequency gain0\n")
+            np.savetxt(handle, np.column_stack([FREQUENCY, shaped(dip, peak) + one_pole(pole)]))
+    assert bandwidth.main([str(tmp_path / "heavy.txt"), "--light", str(tmp_path / "light.txt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["bw_spread"]) == pytest.approx(1.0)
+    assert int(printed["peak_max_light"]) == 1
+    assert float(printed["peak_max_db"]) == pytest.approx(1.4, abs=0.1)
+    assert int(printed["droop_max_light"]) == 1
+    assert float(printed["droop_max_db"]) == pytest.approx(1.5, abs=0.05)
+
+
 def test_cli_missing_and_garbled(tmp_path):
     assert bandwidth.main([str(tmp_path / "none.txt")]) != 0
     (tmp_path / "bw.txt").write_text("frequency gain\n1e5 0\n1e6 nan\n1e7 -1\n1e8 -5\n")
     assert bandwidth.main([str(tmp_path / "bw.txt")]) != 0
+    with open(tmp_path / "good.txt", "w") as handle:
+        handle.write("frequency gain0\n")
+        np.savetxt(handle, np.column_stack([FREQUENCY, one_pole(70e6)]))
+    assert bandwidth.main([str(tmp_path / "good.txt")]) == 0
+    assert bandwidth.main([str(tmp_path / "good.txt"), "--light", str(tmp_path / "none.txt")]) != 0
+    assert bandwidth.main([str(tmp_path / "good.txt"), "--light", str(tmp_path / "bw.txt")]) != 0
