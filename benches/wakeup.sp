@@ -1,21 +1,28 @@
 * wakeup.sp   Rumba-Gain wake-up from power-down
 * ------------------------------------------------------------------------------
-* Power-down for 10 us with the tone and vocm applied, then en rises at 10.2 us.
+* The transient starts from the power-down operating point, the state after a
+* long power-down, with the tone and vocm applied. en rises at 0.5 us. Codes
+* 0 and 9, with 1 Vpp differential output at each.
 
 .include fixture.inc
 .include code.inc
 
-* 0.5 V peak differential in and out at the 0 dB code
-vinp    sinp 0 sin(0.9  0.25 5meg)
-vinn    sinn 0 sin(0.9 -0.25 5meg)
-ven     en   0 pwl(0 {vdd} 200n {vdd} 202n 0 10.2u 0 10.202u {vdd})
+.param tone = {0.25 * pow(10, -code / 10)}
+vinp    sinp 0 sin(0.9 {tone} 5meg)
+vinn    sinn 0 sin(0.9 {-tone} 5meg)
+ven     en   0 pwl(0 0 500n 0 502n {vdd})
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 12.6u 0 0.5n
-linearize v(en) v(outp) v(outn)
-wrdata wake.txt v(en) v(outp) v(outn)
+save en outp outn
+foreach k 0 9
+  alterparam code=$k
+  reset
+  tran 0.5n 2.9u 0 0.5n
+  linearize v(en) v(outp) v(outn)
+  wrdata wake{$k}.txt v(en) v(outp) v(outn)
+end
 .endc
 
 .end

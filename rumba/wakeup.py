@@ -75,21 +75,35 @@ def wake_time(time, enable, outp, outn, f0, cycles=4, amplitude_tol=0.01, cm_tol
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rumba.wakeup")
-    parser.add_argument("file", help="wrdata of en, outp, outn")
+    parser.add_argument("files", nargs="+", help="wrdata of en, outp, outn, one record a code")
     parser.add_argument("--f0", type=float, required=True)
     parser.add_argument("--cycles", type=int, default=4)
+    parser.add_argument("--names", help="comma-separated label of each record, printed after its figures")
     parser.add_argument("--prefix", default="")
     args = parser.parse_args(argv)
+    names = args.names.split(",") if args.names else [str(index) for index in range(len(args.files))]
+    if len(names) != len(args.files):
+        print("Error: --names must label every record", file=sys.stderr)
+        return 1
     try:
-        time, values, _ = read_wrdata(args.file)
-        if values.shape[1] != 3:
-            raise MeasureError(f"{args.file}: expected en, outp, outn")
-        found = wake_time(time, values[:, 0], values[:, 1], values[:, 2], args.f0, args.cycles)
+        found = []
+        for path in args.files:
+            time, values, _ = read_wrdata(path)
+            if values.shape[1] != 3:
+                raise MeasureError(f"{path}: expected en, outp, outn")
+            found.append(wake_time(time, values[:, 0], values[:, 1], values[:, 2], args.f0, args.cycles))
     except MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
-    for name in ("t_wake_ns", "t_signal_ns", "t_cm_ns", "amplitude", "cm_final"):
-        print(f"{args.prefix}{name} = {found[name]:.6g}")
+    figures = ("t_wake_ns", "t_signal_ns", "t_cm_ns", "amplitude", "cm_final")
+    if len(found) > 1:
+        for name, record in zip(names, found):
+            for figure in figures:
+                print(f"{args.prefix}{figure}_{name} = {record[figure]:.6g}")
+    worst = max(range(len(found)), key=lambda index: found[index]["t_wake_ns"])
+    for figure in figures:
+        print(f"{args.prefix}{figure} = {found[worst][figure]:.6g}")
+    print(f"{args.prefix}worst_record = {names[worst]}")
     return 0
 
 

@@ -83,3 +83,28 @@ def test_cli_wrong_columns(tmp_path):
         np.savetxt(handle, np.column_stack([TIME, TIME, TIME]))
     assert wakeup.main([str(tmp_path / "wake.txt"), "--f0", "5e6"]) != 0
     assert wakeup.main([str(tmp_path / "none.txt"), "--f0", "5e6"]) != 0
+
+
+def write_record(path, **timing):
+    enable, outp, outn = record(**timing)
+    with open(path, "w") as handle:
+        handle.write("time v(en) v(outp) v(outn)\n")
+        np.savetxt(handle, np.column_stack([TIME, enable, outp, outn]))
+    return str(path)
+
+
+def test_cli_worst_record_both_orders(tmp_path, capsys):
+    early = write_record(tmp_path / "early.txt", cm_on=1.3e-6)
+    late = write_record(tmp_path / "late.txt", cm_on=1.7e-6)
+    for files, names, worst in [([early, late], "0,9", "9"), ([late, early], "9,0", "9")]:
+        assert wakeup.main(files + ["--f0", "5e6", "--names", names]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+        assert float(printed["t_wake_ns"]) == pytest.approx(700, abs=1)
+        assert printed["worst_record"] == worst
+        assert float(printed["t_wake_ns_0"]) == pytest.approx(300, abs=1)
+
+
+def test_cli_one_record_missing_fails(tmp_path):
+    early = write_record(tmp_path / "early.txt")
+    assert wakeup.main([early, str(tmp_path / "none.txt"), "--f0", "5e6"]) != 0
+    assert wakeup.main([early, early, "--f0", "5e6", "--names", "0"]) != 0
