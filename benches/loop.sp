@@ -12,7 +12,10 @@
 * differential loop also gives its gain margin and the least distance of T
 * from -1, at 2 pF and at 1 pF per output. At codes 0 and 9 the closed loop
 * from the inputs runs beside G T/(1 + T) in the same deck: its excess over
-* that prediction is signal that reaches S outside the loop.
+* the buffer's own response times that prediction is signal that reaches S
+* outside the loop. The buffer's response is divided out because it is in
+* series ahead of the network, and its peaking shows in the bw testbench. The
+* excess from the inputs with the buffer left in is printed too.
 
 .include ../spice/rumba_gain.spice
 .include code.inc
@@ -71,6 +74,7 @@ set pm_in = 180
 set gm_dm = 1e3
 set omt_dm = 1e3
 set cl_excess = -1e3
+set cl_excess_inp = -1e3
 set lost = 0
 foreach load 2e-12 1e-12
   alterparam cload=$load
@@ -151,21 +155,31 @@ foreach load 2e-12 1e-12
       alter @vinp[acmag] = 0
       alter @vinn[acmag] = 0
       let hdb = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+      let bdb = db((v(xdut.ap) - v(xdut.an)) / (v(inp) - v(inn)))
       let pdb = db({$second}.t / (1 + {$second}.t))
       let h1 = 1e9
+      let b1 = 1e9
       let p1 = 1e9
       meas ac h1 find hdb at=1e6
+      meas ac b1 find bdb at=1e6
       meas ac p1 find pdb at=1e6
-      let excess = hdb - pdb - (h1 - p1)
+      let excess = hdb - bdb - pdb - (h1 - b1 - p1)
+      let excess_inp = hdb - pdb - (h1 - p1)
       let ex_max = 1e9
+      let ex_inp = 1e9
       meas ac ex_max max excess from=1e6 to=150e6
-      if (h1 > 1e8) | (p1 > 1e8) | (ex_max > 1e8)
+      meas ac ex_inp max excess_inp from=1e6 to=150e6
+      if (h1 > 1e8) | (b1 > 1e8) | (p1 > 1e8) | (ex_max > 1e8) | (ex_inp > 1e8)
         echo "Error: no closed-loop excess at code $k"
         set lost = 1
       else
         echo "cl_excess{$k}{$tag}_db = $&ex_max"
+        echo "cl_excess_inp{$k}{$tag}_db = $&ex_inp"
         if ex_max > $cl_excess
           set cl_excess = "$&ex_max"
+        end
+        if ex_inp > $cl_excess_inp
+          set cl_excess_inp = "$&ex_inp"
         end
       end
     end
@@ -270,6 +284,7 @@ if $lost = 0
   echo "gm_dm_db = $gm_dm"
   echo "omt_min = $omt_dm"
   echo "cl_excess_db = $cl_excess"
+  echo "cl_excess_inp_db = $cl_excess_inp"
 end
 echo "pm_buffer_deg = $pm_buf"
 echo "pm_input_deg = $pm_in"
