@@ -213,24 +213,26 @@ foreach {ch net r c side x w} $verticals {
 foreach {name node gate w nf input wp wn} $switches {
     lassign $strap($node) x1 x2
     set mean [expr {([tcl::mathop::+ {*}$ends($node)]) / [llength $ends($node)]}]
-    set x [expr {min(max($mean, $x1 + 0.6), $x2 - 0.6)}]
-    for {set step 0} {$step < 40} {incr step} {
+    set drop($node) {}
+    for {set x [expr {$x1 + 0.6}]} {$x <= $x2 - 0.6} {set x [expr {$x + 0.25}]} {
         set clear 1
         foreach {ch net r c side xv wv} $verticals {
             if {$ch eq "bot" && [string match mid* $net] && $net ne $node &&
                 abs($xv - $x) < $wv / 2.0 + 0.75} {set clear 0}
         }
-        if {$clear} break
-        set x [expr {$x + ($x > $x1 + 1.0 ? -0.25 : 0.25)}]
+        if {$clear && ($drop($node) eq {} || abs($x - $mean) < abs($drop($node) - $mean))} {
+            set drop($node) $x
+        }
     }
-    set drop($node) $x
+    if {$drop($node) eq {}} {error "no clear drop from $node to its switch"}
 }
 
 # ==============================================================================
 # Tracks
 # ==============================================================================
 # Left edge packing per channel: a and o first in the bottom channel, then
-# links, then the switch nodes nearest the switches.
+# links, then the switch nodes nearest the switches. vss shield tracks run
+# between a and o and around the tracks of R0 and Rf.
 
 proc pack {segments width} {
     set ends {}
@@ -256,21 +258,32 @@ foreach net [array names drop] {lappend xs(bot,$net) $drop($net)}
 foreach key [array names xs] {
     set reach($key) [list [tcl::mathfunc::min {*}$xs($key)] [tcl::mathfunc::max {*}$xs($key)]]
 }
+
+# R0 and Rf conduct at code 0 and every other arm is off, so the input on an
+# off arm's track would couple into S outside the loop. Their tracks sit apart
+# behind a vss shield track.
+set wshield 0.6
+proc live {net} {expr {[string match {[0F].*} $net] || $net in {mid0 midf}}}
+
 foreach ch {top bot} {
-    set links {}
-    set nodes {}
+    foreach list {links live_links nodes live_nodes} {set $list {}}
     foreach key [array names reach $ch,*] {
         set net [lindex [split $key ,] 1]
         if {$net in {a o}} continue
-        if {[string match mid* $net]} {
-            lappend nodes [concat $net $reach($key)]
-        } else {
-            lappend links [concat $net $reach($key)]
-        }
+        set list [expr {[string match mid* $net] ? "nodes" : "links"}]
+        if {[live $net]} {set list live_$list}
+        lappend $list [concat $net $reach($key)]
     }
-    set tracks($ch) [pack $links $wlink]
+    if {$ch eq "top"} {
+        set tracks(top) [concat [pack $links $wlink] [list [list shield_top $wshield]] \
+            [pack $live_links $wlink]]
+    } else {
+        set tracks(bot) [concat [list [list a $wa] [list shield_input $wshield] [list o $wo] \
+            [list shield_output $wshield]] [pack $live_links $wlink] \
+            [list [list shield_bot $wshield]] [pack $links $wlink] [pack $nodes $wmid] \
+            [list [list shield_node $wshield]] [pack $live_nodes $wmid]]
+    }
 }
-set tracks(bot) [concat [list [list a $wa] [list o $wo]] $tracks(bot) [pack $nodes $wmid]]
 
 # Track centres, away from the array
 set edge [expr {[uy -1] + 1.405 + 0.6}]
@@ -308,6 +321,24 @@ for {set r -1} {$r <= $rows} {incr r} {
 foreach {r c} $jumpers {
     rect metal1 [expr {[ux $c] - 0.9}] [expr {[uy $r] - 1.175}] \
         [expr {[ux $c] + 0.9}] [expr {[uy [expr {$r + 1}]] + 1.175}]
+}
+
+# Inner dummies down their column to the outer dummy row, or across to a
+# neighbour that goes down
+for {set r [expr {$rows - 1}]} {$r >= 0} {incr r -1} {
+    for {set c 0} {$c < $cols} {incr c} {
+        if {[unit $r $c] ne "."} continue
+        if {$r == $rows - 1 || [unit [expr {$r + 1}] $c] eq "."} {
+            rect metal1 [expr {[ux $c] - 0.4}] [expr {[uy $r] - 1.2}] \
+                [expr {[ux $c] + 0.4}] [expr {[uy [expr {$r + 1}]] + 1.2}]
+        } elseif {[unit $r [expr {$c + 1}]] eq "."} {
+            rect metal1 [ux $c] [expr {[uy $r] - 0.4}] [ux [expr {$c + 1}]] [expr {[uy $r] + 0.4}]
+        } elseif {[unit $r [expr {$c - 1}]] eq "."} {
+            rect metal1 [ux [expr {$c - 1}]] [expr {[uy $r] - 0.4}] [ux $c] [expr {[uy $r] + 0.4}]
+        } else {
+            error "inner dummy at row $r column $c has no way to vss"
+        }
+    }
 }
 
 # The node one Rf unit from o keeps the schematic's name, rf[1], where the
@@ -366,6 +397,17 @@ foreach ch {top bot} {
     foreach t $tracks($ch) {
         lassign $t nets w
         foreach net $nets {
+            if {[string match shield_* $net]} {
+                set y1 [expr {$ty($ch,$net) - $w / 2.0}]
+                set y2 [expr {$ty($ch,$net) + $w / 2.0}]
+                rect metal3 [expr {$xl - 0.9}] $y1 [expr {$xr + 0.9}] $y2
+                via 1 3 [expr {$xl - 0.9}] $y1 [expr {$xl - 0.1}] $y2
+                via 1 3 [expr {$xr + 0.1}] $y1 [expr {$xr + 0.9}] $y2
+                if {$net eq "shield_input"} {
+                    via 3 4 [expr {$xl - 0.9}] $y1 [expr {$xr + 0.9}] $y2
+                }
+                continue
+            }
             lassign $reach($ch,$net) x1 x2
             if {$net in {a o}} {set x1 [expr {$xl - 4.0}]}
             rect metal3 [expr {$x1 - 0.8}] [expr {$ty($ch,$net) - $w / 2.0}] \
@@ -402,21 +444,34 @@ set yvss   [expr {$yinv - 4.9}]
 
 lassign [list $shift [expr {$shift + $row}]] left right
 set well1 $ydev
+set wmax [tcl::mathfunc::max {*}[lmap {name node gate w nf input wp wn} $switches {set w}]]
+set ybar1 [expr {$ydev + 0.095 + $wmax / 2.0 + 0.115}]
+set ybar2 [expr {$ybar1 + 0.24}]
 foreach {name node gate w nf input wp wn} $switches {
-    set cell [device $name sg13_hv_pmos w $w l 0.45 nf $nf guard 0 topc 0 botc 1 viagate 0]
+    set cell [device $name sg13_hv_pmos w $w l 0.45 nf $nf guard 0 topc 0 botc 1 viagate 0 \
+        viasrc +25 viadrn -25]
     set x $sx($name)
     place $cell $x $ydev
     set bottom [expr {$ydev - $w / 2.0 + 0.095}]
+    set top [expr {$bottom + $w}]
     set well1 [expr {min($well1, $bottom - 0.62)}]
 
-    # inner diffusions to s, outer ones to the node
+    # Inner diffusions to s, outer ones to the node. The s vias sit in the
+    # lower quarter of each finger and the node vias in the upper quarter, so
+    # the two never run side by side on Metal2.
     for {set i 0} {$i <= $nf} {incr i} {
         set xd [expr {$x + ($i - $nf / 2.0) * $finger}]
         if {$i % 2} {
-            rect metal2 [expr {$xd - 0.15}] [expr {$ys2 - 0.2}] [expr {$xd + 0.15}] [expr {$ydev + 0.095}]
+            rect metal2 [expr {$xd - 0.15}] [expr {$ys2 - 0.2}] [expr {$xd + 0.15}] [expr {$bottom + 0.6}]
         } else {
-            rect metal2 [expr {$xd - 0.15}] [expr {$ydev + 0.095}] [expr {$xd + 0.15}] [expr {$ymid1 + 0.2}]
+            rect metal2 [expr {$xd - 0.15}] [expr {$top - 0.6}] [expr {$xd + 0.15}] [expr {$ymid1 + 0.2}]
         }
+    }
+
+    # Metal1 shield over every gate, between s and node
+    for {set i 0} {$i < $nf} {incr i} {
+        set xg [expr {$x + ($i + 0.5 - $nf / 2.0) * $finger}]
+        rect metal1 [expr {$xg - 0.08}] [expr {$bottom + 0.04}] [expr {$xg + 0.08}] $ybar2
     }
     lassign $strap($node) x1 x2
     rect metal2 $x1 $ymid1 $x2 $ymid2
@@ -444,6 +499,15 @@ rect hvnsubdiffcont [expr {$left + 0.2}] [expr {$ytap1 + 0.2}] [expr {$right - 0
 rect metal1 [expr {$left - 1.8}] $ytap1 [expr {$right + 1.8}] $ytap2
 via 2 3 $left $ys1 $right $ys2
 label_port s metal3 [expr {($left + $right) / 2.0 - 0.5}] $ys1 [expr {($left + $right) / 2.0 + 0.5}] $ys2
+
+# Gate shield bar, out to the vss rails on Metal2
+rect metal1 [expr {$left - 0.7}] $ybar1 [expr {$right + 0.7}] $ybar2
+foreach {x1 x2} [list [expr {$xl - 1.0}] [expr {$left - 0.25}] [expr {$right + 0.25}] [expr {$xr + 1.0}]] {
+    rect metal2 $x1 [expr {$ybar2 - 0.6}] $x2 $ybar2
+}
+foreach x [list [expr {$xl - 0.9}] [expr {$left - 0.7}] [expr {$right + 0.25}] [expr {$xr + 0.1}]] {
+    via 1 2 $x [expr {$ybar2 - 0.6}] [expr {$x + 0.45}] $ybar2
+}
 
 # ==============================================================================
 # Gate inverters
