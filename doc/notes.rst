@@ -125,6 +125,31 @@ tt and the cold corners, but at 85 C it stays at 10.4 to 10.8 ohm, and more
 current raises the shunt gate and costs trough margin at ff_hot. The row is on
 the pending list. The gain, bandwidth and THD rows are met at every corner.
 
+The impedance rises as an inductance of about 19 nH from 10 MHz at ss_hot, so
+it is the drain capacitance over the two transconductances above the local
+loop's dominant pole. Three changes to the local loop were tried at ss_hot on
+copies of the buffer testbench's run folder (schematic, on the buffer
+testbench of commit 554a798), against 11.92 ohm.
+
+The trough margin is the follower's at the 0.4 V input trough, taken at ss_hot
+in the same runs.
+
+============================================= ============ ============
+Change                                        Zout 100 MHz Trough margin
+============================================= ============ ============
+none                                          11.92 ohm    0.258 V
+MSP widened from 100 um to 160 um             12.79 ohm    0.320 V
+MSP narrowed to 70 um                         11.86 ohm    0.200 V
+MSP in 20 fingers, sink cascode 120 to 100 um 11.41 ohm    0.268 V
+============================================= ============ ============
+
+The shunt device's gate is most of the drain capacitance, so widening it
+loses. Narrowing it raises its gate and cuts the trough margin, to 0.208 V at
+ff_hot with 70 um, against the 0.25 V that the buffer_trough_margin row needs
+there. A lighter snubber (100 ohm, 2 pF) gave 11.85 ohm and
+cost 11 deg of local-loop margin. None reaches 10 ohm, and the row stays on
+the pending list with its best figure.
+
 2.6 Testbench supply current
 ----------------------------
 
@@ -228,6 +253,50 @@ fault that the macro does not catch, and srn's own configuration catches it
 by LVS. A new circuit fault in the level above (the n-side code bus in
 reverse bit order) guards the gain row.
 
+2.11 Input coupled into S through the off arms
+----------------------------------------------
+
+In the first drawn srn the switch fingers interleaved s and the switch-node
+straps on Metal2, and the mid1 to mid9 straps coupled 77 fF in all to s
+(2.9 fF for mid1 to 18.1 fF for mid9, reduced netlist). At code 0 every
+segment is off, so the input reached S through each segment and its mid node
+outside the loop. The loop testbench, which runs the closed loop beside
+G T/(1 + T) in the same deck, read an excess of 1.60 dB up to 150 MHz at tt,
+code 0 (signoff sim of loop on commit 192cb5a, extracted core).
+
+Each switch now takes its s vias in the lower quarter of every finger and its
+mid vias in the upper quarter, a vss Metal1 line runs over every gate between
+them, and the R0 and Rf tracks sit behind vss shield tracks in both channels,
+with a vss track between a and o. The mid straps now couple 4.5 fF in all to
+s in Magic's netlist, and only mid9 (1.0 fF) stays a coupling capacitor in the
+reduced netlist. The capacitance at s rose from 160.8 fF to 192.9 fF, most of
+it now to vss, and the noise row moved from 14.233 to 14.234 nV/rtHz at
+ss_hot (signoff sim of noise). Every dummy unit, the 15 inside the array too,
+is now tied to vss.
+
+The excess then read 0.36 dB at code 0 and 0.23 dB at code 9 from the inputs
+(signoff sim of loop at tt on commit f9e43b4). Most of what is left is the
+input buffer's own response, which peaks +0.27 dB at 137 MHz under the drawn
+network's load, and grounding every remaining srn coupling in a scratch copy
+of the netlist moved the excess by only 0.03 dB. The buffer is in series
+ahead of the network, and its peaking is part of the closed-loop peak that the
+bw testbench reads, so the cl_excess row divides the buffer's measured
+response out: 0.088 dB at code 0 and 0.070 dB at code 9 in the same run. The
+excess from the inputs is printed beside it as cl_excess_inp_db.
+
+2.12 Wake-up measured after a short power-down
+----------------------------------------------
+
+The wakeup testbench started from the active operating point and held en low
+for 10 us, so the outputs were still near vocm when en rose, and it read
+189 ns at ss_cold (release attempt on 780f555). After a long power-down the
+outputs leak to a rail, and the power-down operating point puts them at about
+1 mV. The testbench now starts from that operating point, en low from time
+zero, and runs codes 0 and 9 at 1 Vpp differential output. At ss_cold it
+reads 291 ns at code 0 and 217 ns at code 9, limited by the output common mode
+(signoff sim of wakeup on commit 554a798, extracted core). Both are inside the
+1 us limit and the 300 ns stretch.
+
 3. Open observations
 ====================
 
@@ -249,22 +318,6 @@ and about 43 % at ss_cold with the bias at 0.65 of typical, over the plan's
 40 % rule for each stage (amp_loop and amp_hd3 testbenches, schematic). The
 open-loop HD3 row and both THD rows are met at every corner. A larger S source
 (about 1.2 mA) would restore the rule.
-
-The 15 dummy units inside the srn array (the dots of the unit plan) have their
-two heads strapped together but are not tied to vss, unlike the outer ring,
-because no track reaches them through the channels. Their coupling is in the
-extraction; the reduced netlist leaves the units out and keeps their nets with
-the capacitance moved to ground. Tying them would take a Metal2 drop through
-the bottom channel.
-
-The wake-up depends on how long and from what state the macro was powered
-down. The model testbench's wake-up transient starts from a power-down
-operating point and holds en low for 1 us, and at ss_cold the extracted core
-took 292.5 ns there, against 189 ns in the wakeup testbench after 10 us of
-power-down with the tone applied (release attempt on 780f555). Both are
-inside the 1 us limit; the first is over the 300 ns stretch. The design
-review also found code 9 slower to wake than code 0. The wake-up row keeps
-the testbench that the specification describes.
 
 4. Range crossings
 ==================
