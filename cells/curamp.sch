@@ -279,10 +279,10 @@ C {lab_pin.sym} 2140 3060 0 0 {name=l162 lab=vbt}
 C {lab_pin.sym} 2180 3090 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 2180 3060 0 1 {name=l164 lab=vss}
 T {0.8 mA tail} 2230 3010 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 3280 0 0 {name=RDEG w=2e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 3280 0 0 {name=RDEG w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 3250 0 1 {name=l165 lab=tp}
 C {lab_pin.sym} 360 3310 0 1 {name=l166 lab=tn}
-T {295 ohm degeneration} 430 3230 0 0 0.2 0.2 {}
+T {165 ohm degeneration, raises the output pole} 430 3230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 3280 0 0 {name=MLP l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 3310 0 1 {name=l167 lab=outp}
 C {lab_pin.sym} 940 3280 0 0 {name=l168 lab=vco}
@@ -298,22 +298,24 @@ T {0.8 mA load, off with vco at vdd} 1630 3230 0 0 0.2 0.2 {}
 T {compensation} 240 3540 0 0 0.3 0.3 {}
 T {The common-mode Miller capacitors sit in this cell rather than in cmfb,
 so a testbench break in vco or vcz leaves no path around its loop.} 2760 3600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 3640 0 0 {name=CCP model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 360 3640 0 0 {name=CCP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 3610 0 1 {name=l175 lab=outp}
 C {lab_pin.sym} 360 3670 0 1 {name=l176 lab=ccp}
-T {Miller, 0.54 pF, loop crossover near 80 MHz} 430 3590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 3640 0 0 {name=RNP w=2e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Miller, 0.49 pF, loop crossover near 55 MHz} 430 3590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 3640 0 0 {name=RNP w=2e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 3610 0 1 {name=l177 lab=ccp}
 C {lab_pin.sym} 960 3670 0 1 {name=l178 lab=zp}
-T {5.2 kohm nulling, left-half-plane zero near crossover} 1030 3590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 3640 0 0 {name=CCN model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
+T {1.86 kohm nulling, damps the pair above crossover.
+Set between the 2 pF peak at ff_hot and the 1 pF droop at ss_hot.} 1030 3590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 3640 0 0 {name=CCN model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 3610 0 1 {name=l179 lab=outn}
 C {lab_pin.sym} 1560 3670 0 1 {name=l180 lab=ccn}
-T {Miller, 0.54 pF, loop crossover near 80 MHz} 1630 3590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2160 3640 0 0 {name=RNN w=2e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Miller, 0.49 pF, loop crossover near 55 MHz} 1630 3590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2160 3640 0 0 {name=RNN w=2e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 3610 0 1 {name=l181 lab=ccn}
 C {lab_pin.sym} 2160 3670 0 1 {name=l182 lab=zn}
-T {5.2 kohm nulling, left-half-plane zero near crossover} 2230 3590 0 0 0.2 0.2 {}
+T {1.86 kohm nulling, damps the pair above crossover.
+Set between the 2 pF peak at ff_hot and the 1 pF droop at ss_hot.} 2230 3590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 3860 0 0 {name=CMOP model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 3830 0 1 {name=l183 lab=outp}
 C {lab_pin.sym} 360 3890 0 1 {name=l184 lab=vco}
@@ -322,11 +324,11 @@ C {sg13g2_pr/cap_cmim.sym} 960 3860 0 0 {name=CMON model=cap_cmim w=12e-6 l=12e-
 C {lab_pin.sym} 960 3830 0 1 {name=l185 lab=outn}
 C {lab_pin.sym} 960 3890 0 1 {name=l186 lab=vco}
 T {output CM loop Miller} 1030 3810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 3860 0 0 {name=CMZP model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 3860 0 0 {name=CMZP model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 3830 0 1 {name=l187 lab=zp}
 C {lab_pin.sym} 1560 3890 0 1 {name=l188 lab=vcz}
-T {Z CM loop Miller} 1630 3810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2160 3860 0 0 {name=CMZN model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+T {Z CM loop Miller, 0.25 pF. Its margin falls with a smaller RNP.} 1630 3810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2160 3860 0 0 {name=CMZN model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2160 3830 0 1 {name=l189 lab=zn}
 C {lab_pin.sym} 2160 3890 0 1 {name=l190 lab=vcz}
-T {Z CM loop Miller} 2230 3810 0 0 0.2 0.2 {}
+T {Z CM loop Miller, 0.25 pF. Its margin falls with a smaller RNP.} 2230 3810 0 0 0.2 0.2 {}

@@ -44,12 +44,12 @@ set size {
     MPD5  pmos  4     0.45  1
     RGP   rppd  2     1
     RZP   rppd  2     12
-    RNP   rppd  2     40
-    RDEG  rppd  2     2
-    CCP   cmim  19    19
+    RNP   rppd  2     14
+    RDEG  rppd  2     1
+    CCP   cmim  18    18
     CXP   cmim  18    18
     CMOP  cmim  12    12
-    CMZP  cmim  12    12
+    CMZP  cmim  13    13
 }
 
 # the n side takes the p side's sizes
@@ -541,7 +541,8 @@ foreach {s p} {-1 P 1 N} {
     set yo [expr {[get M2Pa gy] + ($s < 0 ? 1.0 : -1.0)}]
     vw m4 $x $yo -94.0
     via $x $yo 3 4
-    foreach {y plate} {-76.0 50.0  -94.0 46.5} {
+    foreach {y cap} {-76.0 CCP  -94.0 CMOP} {
+        set plate [expr {41.0 + [lindex [dict get $table $cap] 1]/2.0 - 0.5}]
         rect m6 [expr {$s*54.5}] [expr {$y - 1.0}] [expr {$s*$plate}] [expr {$y + 1.0}]
         topvia $x $y
         via $x $y 4 5
@@ -551,7 +552,7 @@ foreach {s p} {-1 P 1 N} {
     set x [expr {$s*57.0}]
     via $x [get RN$p bottom] 2 5
     vw m5 $x [get RN$p bottom] -72.0 0.6
-    hw m5 -72.0 $x [expr {$s*51.1}] 0.6
+    hw m5 -72.0 $x [expr {$s*(41.0 + [lindex [dict get $table CCP] 1]/2.0 + 0.6)}] 0.6
 }
 
 # ==============================================================================
@@ -567,7 +568,7 @@ foreach {s p} {-1 P 1 N} {
     set x [expr {$s*49.5}]
     gate MZ$p $x [col MZ$p 8]
     via $x [gatey MZ$p] 2 5
-    hw m5 [gatey MZ$p] $x [expr {$s*55.4}] 0.6
+    hw m5 [gatey MZ$p] $x [expr {$s*(62.0 - [lindex [dict get $table CMZP] 1]/2.0 - 0.6)}] 0.6
     vw m4 $x [gatey MZ$p] 8.0
     via $x 8.0 3 4
     set x [expr {$s*22.8}]
