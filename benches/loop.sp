@@ -62,6 +62,10 @@ define yel(zdd, zgd, zdg, zgg) zgd / (zdd * zgg - zdg * zgd)
 define tser(zdd, zgd, zdg, zgg) gft((zdd - zdg) / (zdg - zdd + 1 / yel(zdd, zgd, zdg, zgg)), (1 - yel(zdd, zgd, zdg, zgg) * (zdd - zgd)) / (yel(zdd, zgd, zdg, zgg) * (zdd - zgd)))
 set fsweep = ( dec 20 1e4 5e9 )
 
+* Every AC sweep of the extracted core keeps a few hundred megabytes, so each
+* code's plots are destroyed before the next code runs, to avoid running out
+* of memory when the corners run side by side.
+
 * Z common mode
 op
 let vzcm = (v(xdut.xamp.zp) + v(xdut.xamp.zn)) / 2
@@ -88,6 +92,7 @@ foreach load 2e-12 1e-12
   foreach k $codes
     alterparam code=$k
     reset
+    destroy all
 
     * differential loop
     alter @idp[acmag] = 1
@@ -216,6 +221,7 @@ alterparam cload=2e-12
 foreach k 0 9
   alterparam code=$k
   reset
+  destroy all
   alter @iid[acmag] = 1
   ac $fsweep
   let zdd = v(xdut.xamp.xcur.xdp)
@@ -242,6 +248,7 @@ end
 * common-mode loops, 0 dB code
 alterparam code=0
 reset
+destroy all
 alter @vbro[acmag] = 1
 ac $fsweep
 let vback = v(vco_cmfb)

@@ -198,3 +198,78 @@ with the fix and the run that covers it.
        A loop with more in-band gain is left for a later revision.
      - ``bw`` testbench figures ``droop_max_db`` and ``peak_max_db``,
        datasheet Section 4.
+
+5. Review of the drawn core and the model
+=========================================
+
+The macro with curamp, cmfb and srn drawn and extracted and the Verilog-A
+model fitted was reviewed as at a design review. Its netlists, layout
+scripts, testbenches, model and documents were read, and AC, .noise and
+transient runs of its own extracted netlists confirmed each case. No limit
+was eased. The table gives each case with the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The closed loop peaked 2.85 dB above its 1 MHz gain at code 0 (tt)
+       and 3.56 dB with 1 pF per output, while the differential margin row
+       read 61 to 66 deg. T was an integrator times a pole pair near 166 MHz
+       with Q 1.26: 8.4 dB of gain margin and a least abs(1 + T) of 0.52.
+     - serious
+     - Nulling resistor 1.86 kohm, Miller capacitor 0.49 pF, degeneration
+       165 ohm and Z common-mode Miller capacitor 0.25 pF (design notes,
+       Section 2.13). Peak at most 0.39 dB, droop at most 0.86 dB, gain
+       margin at least 11.8 dB at the five corners. The least abs(1 + T)
+       stays at 0.64 against the plan's 0.7 and is on the pending list.
+     - ``bw`` testbench at 1 pF and 2 pF, rows ``passband_peak`` and
+       ``passband_droop``; ``loop`` testbench, rows ``gm_differential`` and
+       ``loop_distance``, every corner.
+   * - 17
+     - In the drawn srn the switch-node straps mid1 to mid9 coupled 77 fF in
+       all to s from the interleaved switch fingers. At code 0 every segment
+       is off, so the input reached S outside the loop, and the closed loop
+       exceeded the loop's own prediction by 1.6 dB below 150 MHz (schematic:
+       within 0.07 dB). Fifteen inner dummy units floated.
+     - serious
+     - s and mid vias at opposite ends of each finger, a vss line over every
+       gate, vss shield tracks beside R0, Rf and between a and o, every dummy
+       tied to vss (design notes, Section 2.11). The mid straps now couple
+       4.5 fF to s.
+     - ``loop`` testbench runs the closed loop beside the buffer response
+       times G T/(1 + T) in one deck, codes 0 and 9, 1 pF and 2 pF, row
+       ``cl_excess`` at every corner; the excess from the inputs is printed
+       beside it.
+   * - 18
+     - The wake-up testbench started from the active operating point and held
+       power-down for 10 us, so the outputs were near vocm when en rose. From
+       the power-down operating point, the state after a long power-down, the
+       wake-up at ss_cold took 291 ns at code 0 and 217 ns at code 9 against
+       the signed-off 189 ns. The notes called 292.5 ns over the 300 ns
+       stretch; it is under it.
+     - minor
+     - The testbench starts from the power-down operating point, en low from
+       time zero, and runs codes 0 and 9 (design notes, Section 2.12).
+     - ``wakeup`` and ``wakeup_stretch`` rows, worst of codes 0 and 9, every
+       corner.
+   * - 19
+     - The model's fitted poles implied a loop gain about 8 dB over the
+       circuit's in band (28.6 against 20.1 dB at 5 MHz, tt). The model was
+       flat at 30 MHz where the circuit drooped 0.86 dB, its passband differed
+       by up to 1.78 dB from 1 to 40 MHz, its cubic term was split with its
+       own 1 + T, and in power-down it drove its outputs where the circuit's
+       float.
+     - serious for the model's users
+     - The loop gain is fitted from a transistor loop run at the same corner,
+       the closed loop built from it, the cubic term divided by the fitted
+       1 + T at the third harmonic, and the outputs float in power-down
+       (design notes, Section 6).
+     - ``model`` testbench, row ``model_passband`` (passband magnitude error
+       from 1 to 40 MHz) beside ``model_bandwidth``, every corner; one
+       transistor two-tone run beside the IM3 record.

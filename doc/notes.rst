@@ -297,16 +297,60 @@ reads 291 ns at code 0 and 217 ns at code 9, limited by the output common mode
 (signoff sim of wakeup on commit 554a798, extracted core). Both are inside the
 1 us limit and the 300 ns stretch.
 
+2.13 Resonant pole pair above the differential crossover
+---------------------------------------------------------
+
+On the drawn core the differential loop read 65 deg of phase margin at code 0,
+yet its gain margin was 8.4 dB (7.0 dB at 1 pF per output) and the least
+abs(1 + T) was 0.52 (0.48 at 1 pF). T was an integrator times a pole pair near
+166 MHz with Q 1.26, and the closed loop peaked 2.85 dB above its 1 MHz gain
+(3.56 dB at 1 pF) and drooped up to 1.66 dB by 40 MHz (loop and bw
+testbenches at tt on commit 192cb5a, extracted core). The 5.2 kohm nulling
+resistor put its zero near the crossover, which held abs(T) on a shelf of
+about Rz/Rf until the pair cut it off, so the loop crossed near 76 MHz with
+the pair just above it. A phase margin alone does not see that pair.
+
+The loop was refitted in scratch decks on the extracted core, with the
+nulling resistor, the Miller capacitor, the Z common-mode Miller capacitor and
+the degeneration resistor as parameters. T is k/(s Cc Rf) times a zero from
+Cc(Rz - 1/gm2) and a pole pair set by the output and Z-node capacitances, and
+the pair's Q falls with Rz. The resistor trades the 2 pF peak at ff_hot, where
+the crossover is highest, against the 1 pF droop at ss_hot, where it is
+lowest: 1.6 kohm gave 0.56 dB of peak at ff_hot and 1.86 kohm gave 0.39 dB
+with 0.86 dB of droop at ss_hot. A smaller Rz also hands all of Cc to the Z
+common mode, whose loop fell to 43 deg at ff_hot with the old 0.22 pF Miller
+capacitor. The committed values are below.
+
+========== ========== ========== =========================================
+Device     Before     After      Reason
+========== ========== ========== =========================================
+RNP, RNN   5.2 kohm   1.86 kohm  damps the pair above crossover
+CCP, CCN   0.54 pF    0.49 pF    crossover near 55 MHz at tt
+RDEG       295 ohm    165 ohm    more second-stage gm, output pole higher
+CMZP, CMZN 0.22 pF    0.25 pF    Z common-mode margin with the smaller Rz
+========== ========== ========== =========================================
+
+With the srn shield of Section 2.11, the peak is at most 0.39 dB (ff_hot,
+code 9, 2 pF), the droop at most 0.86 dB (ss_hot, code 0, 1 pF), the gain
+margin at least 11.8 dB (ff_cold) and the lowest bandwidth 87 MHz (ss_hot),
+against 128 MHz before. THD at 0 dB at ss_hot moved from -66.78 to -66.63 dBc
+and noise stayed at 14.23 nV/rtHz (signoff sim of bw, loop, thd_0db and noise
+at the five corners on the circuit of commit 917ce83, extracted core).
+
+The least abs(1 + T) stays at 0.64 to 0.66 against the plan's 0.7, at code 9
+with 2 pF. The lag that sets it lies in the path from the output through Rf,
+S, the input-stage loop, the M3 mirror and the Z cascode, about 30 deg at
+code 0 and 39 deg at code 9 at 100 MHz at tt, and no choice of the
+compensation removes it. In the scratch decks the nulling resistor from 1.0
+to 5.2 kohm gave at most 0.68. A Miller capacitor of 0.38 or 0.43 pF gave
+0.56 to 0.64 with peaks over 1 dB. Half the degeneration resistor or half the
+input-stage lead capacitor CX gave nothing, and the second stage at 1.5 times
+its current gave 0.03 more for 2.6 mW and 0.2 dB more droop. A faster
+input-stage loop or cascode compensation into the Z cascode's source are the
+changes left. The row is on the pending list with its best figure.
+
 3. Open observations
 ====================
-
-The closed-loop response droops below its 1 MHz gain in the passband and then
-peaks above 40 MHz, at every code and corner. The differential loop crosses
-over near 80 MHz and has only about 1.9 of loop gain at 30 MHz, so the closed
-loop follows the loop's own roll-off before the peak from the phase margin
-lifts it again. The bw testbench prints the worst droop up to 40 MHz and the
-highest peak above it, and the datasheet gives both beside the bandwidth. A
-loop with more in-band gain is left for a later revision.
 
 The buffer output impedance at 100 MHz stays over the plan's 10 ohm at ss_hot
 and at ff with wcs resistors, as Sections 2.5 and 2.8 describe, and is on the

@@ -30,13 +30,13 @@ def response(run, out):
 
 
 def wakeup(run, out):
-    time, values, _ = read_wrdata(run / "spec/wakeup/tt/wake.txt")
-    keep = (time > 10.0e-6) & (time < 11.2e-6)
+    time, values, _ = read_wrdata(run / "spec/wakeup/tt/wake0.txt")
+    keep = (time > 0.3e-6) & (time < 1.5e-6)
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     axes.plot(time[keep] * 1e6, values[keep, 0], label="en", linewidth=1)
     axes.plot(time[keep] * 1e6, values[keep, 1], label="outp", linewidth=1)
     axes.plot(time[keep] * 1e6, values[keep, 2], label="outn", linewidth=1)
-    axes.set(xlabel="time (us)", ylabel="voltage (V)", title="Wake-up from power-down, tt, extracted core")
+    axes.set(xlabel="time (us)", ylabel="voltage (V)", title="Wake-up from the power-down state, code 0, tt, extracted core")
     axes.legend(loc="lower right")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
