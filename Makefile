@@ -16,7 +16,7 @@ space   := $(empty) $(empty)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ci setup netlists layout reduced model layout-plots headroom crossings records im3 thd burst test pytest signoff clean
+.PHONY: all ci setup netlists layout reduced model layout-plots headroom crossings records im3 im3-anchor thd burst test pytest signoff clean
 
 all: netlists layout model
 
@@ -96,7 +96,8 @@ crossings: netlists
 # Records on the fitted model, outside CI: two-tone IM3, THD against
 # frequency and duty-cycled bursts at tt and at ss_hot, the corner of the
 # worst THD. Each corner's parameters come from a fresh run of the model
-# testbench there.
+# testbench there. The IM3 record states its difference from one two-tone
+# run of the extracted core at tt (im3-anchor), taken on that run's netlists.
 RECORD_CORNERS := tt ss_hot
 
 records: im3 thd burst
@@ -107,6 +108,12 @@ build/records/params_%.txt: netlists layout reduced model
 	cp build/records/fit_$*/spec/model/$*/params.txt $@
 	echo "signoff sim signoff/rumba_gain.toml model --corner $* on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with local changes')" > build/records/params_$*.run
 
+im3-anchor: build/records/im3_anchor.txt
+
+build/records/im3_anchor.txt: build/records/params_tt.txt benches/im3_anchor.sp
+	$(PYTHON) -m rumba.records anchor --corners tt
+
+im3: build/records/im3_anchor.txt
 im3 thd burst: $(RECORD_CORNERS:%=build/records/params_%.txt)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) -m rumba.records $@ --corners $(subst $(space),$(comma),$(RECORD_CORNERS))

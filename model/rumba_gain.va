@@ -14,8 +14,8 @@ module rumba_gain(inp, inn, outp, outn, vocm, en, g0, g1, g2, g3, g4, g5, g6, g7
 inout inp, inn, outp, outn, vocm, en, g0, g1, g2, g3, g4, g5, g6, g7, g8, vdd, vss;
 electrical inp, inn, outp, outn, vocm, en, g0, g1, g2, g3, g4, g5, g6, g7, g8, vdd, vss;
 
-// amplifier states, wake-up lags and noise sources
-electrical integ, amp;
+// loop states, wake-up lags, common-mode trackers and noise sources
+electrical integ, lead, pair, rate;
 electrical sig1, sig2, cm1, cm2;
 electrical noise_in, noise_sum;
 
@@ -35,11 +35,21 @@ parameter real arm7 = 1.0308    from [0:inf);
 parameter real arm8 = 1.2977    from [0:inf);
 parameter real arm9 = 1.6337    from [0:inf);
 
-// closed-loop poles: natural frequency at the 0 dB code, current division, Q
-parameter real f0     = 130e6   from (0:inf);
-parameter real ydiv   = 16      from (0:inf);
-parameter real q0     = 1.0     from (0:inf);
-parameter real q1     = 0.0;
+// loop gain at the 0 dB code and its log slope against gin - 1
+parameter real fu     = 50e6    from (0:inf);
+parameter real ydiv   = 100     from (0:inf);
+parameter real fz     = 45e6    from (0:inf);
+parameter real kz     = 0.0;
+parameter real fl     = 80e6    from (0:inf);
+parameter real kl     = 0.0;
+parameter real fp     = 150e6   from (0:inf);
+parameter real kp     = 0.0;
+parameter real qp     = 0.9     from (0:inf);
+parameter real kq     = 0.0;
+
+// feed-forward into the summing node, as a time constant on the input
+parameter real tff    = 0.0;
+parameter real kff    = 0.0;
 
 // third-order terms: input side (buffer, input arms) and amplifier output
 parameter real b3     = 0.0;
@@ -52,21 +62,26 @@ parameter real in_flick  = 0.0   from [0:inf);
 parameter real sum_white = 0.0   from [0:inf);
 parameter real sum_flick = 0.0   from [0:inf);
 
-// wake-up: two lags each for signal and common mode, output level while off
+// wake-up lags, signal and common mode
 parameter real tau_sig = 16e-9  from (0:inf);
 parameter real tau_cm  = 20e-9  from (0:inf);
-parameter real vcm_off = 1.7;
 
-// supply current when active, output resistance, logic transition width
-parameter real idd     = 7e-3   from [0:inf);
-parameter real rout    = 1.0    from (0:inf);
-parameter real vsmooth = 0.05   from (0:inf);
+// floating outputs while off: leakage to each rail
+parameter real gleak_vdd = 1e-12 from [0:inf);
+parameter real gleak_vss = 1e-12 from [0:inf);
+
+// supply current when active, output resistance, logic transition width,
+// common-mode tracking time while off
+parameter real idd       = 7e-3   from [0:inf);
+parameter real rout      = 1.0    from (0:inf);
+parameter real vsmooth   = 0.05   from (0:inf);
+parameter real tau_track = 1e-9   from (0:inf);
 
 // =============================================================================
 // Behaviour
 // =============================================================================
 
-real vhalf, on, gin, w0, q, wu, wp, vin, vin_shaped, vod, vcm, ramp;
+real vhalf, on, gin, excess, wu, wz, wl, wp, q, tau, vin, vin_shaped, drive, vod, vcm_out, track;
 
 analog function real level;
     input v, threshold, width;
@@ -90,18 +105,25 @@ analog begin
         + arm8 * level(V(g7, vss), vhalf, vsmooth)
         + arm9 * level(V(g8, vss), vhalf, vsmooth);
 
-    // The input network takes summing-node current from the amplifier, so
-    // w0^2 falls as (ydiv + 2) / (ydiv + 1 + gin).
-    w0 = `M_TWO_PI * f0 * sqrt((ydiv + 2.0) / (ydiv + 1.0 + gin));
-    q  = q0 + q1 * (gin - 1.0);
-    wu = w0 * q;
-    wp = w0 / q;
+    // loop corners at this code
+    excess = gin - 1.0;
+    wu  = `M_TWO_PI * fu * (ydiv + 2.0) / (ydiv + 1.0 + gin);
+    wz  = `M_TWO_PI * fz * exp(kz * excess);
+    wl  = `M_TWO_PI * fl * exp(kl * excess);
+    wp  = `M_TWO_PI * fp * exp(kp * excess);
+    q   = qp * exp(kq * excess);
+    tau = tff + kff * excess;
 
     // wake-up lags, signal and common mode
     I(sig1) <+ tau_sig * ddt(V(sig1)) + V(sig1) - on;
     I(sig2) <+ tau_sig * ddt(V(sig2)) + V(sig2) - V(sig1);
-    I(cm1)  <+ tau_cm * ddt(V(cm1)) + V(cm1) - on;
-    I(cm2)  <+ tau_cm * ddt(V(cm2)) + V(cm2) - V(cm1);
+
+    // The common-mode lags follow the floating outputs while off, so the
+    // outputs start from their own level at wake-up.
+    vcm_out = 0.5 * (V(outp, vss) + V(outn, vss));
+    track   = (1.0 - on) * tau_cm / tau_track;
+    I(cm1) <+ tau_cm * ddt(V(cm1)) + on * (V(cm1) - V(vocm, vss)) + track * (V(cm1) - vcm_out);
+    I(cm2) <+ tau_cm * ddt(V(cm2)) + on * (V(cm2) - V(cm1)) + track * (V(cm2) - vcm_out);
 
     // noise voltages on 1 ohm
     I(noise_in)  <+ V(noise_in);
@@ -112,18 +134,23 @@ analog begin
     // input side, with its third-order term
     vin        = V(inp, inn) + V(noise_in);
     vin_shaped = V(sig2) * (vin - b3 * vin * vin * vin);
+    drive      = gin * vin_shaped + tau * ddt(vin_shaped);
 
-    // loop: integrator at wu and a second pole at wp; the output third-order
-    // term sits inside the loop, so the loop gain suppresses it
-    ramp = V(amp);
-    vod  = ramp - c3 * ramp * ramp * ramp;
-    I(integ) <+ ddt(V(integ)) / wu - (gin * vin_shaped - vod + V(noise_sum));
-    I(amp)   <+ ddt(V(amp)) / wp + V(amp) - V(integ);
+    // loop: integrator, zero and lag, pole pair; the output third-order term
+    // sits inside the loop, so 1 + T suppresses it
+    vod = V(pair) - c3 * V(pair) * V(pair) * V(pair);
+    I(integ) <+ ddt(V(integ)) / wu - (drive - vod + V(noise_sum));
+    I(lead)  <+ ddt(V(lead)) / wl + V(lead) - V(integ) - ddt(V(integ)) / wz;
+    I(pair)  <+ ddt(V(pair)) / wp - V(rate);
+    I(rate)  <+ ddt(V(rate)) / wp + V(rate) / q + V(pair) - V(lead);
 
-    // outputs around vocm, held at vcm_off while off
-    vcm = V(cm2) * V(vocm, vss) + (1.0 - V(cm2)) * vcm_off;
-    I(outp, vss) <+ (V(outp, vss) - vcm - 0.5 * vod) / rout;
-    I(outn, vss) <+ (V(outn, vss) - vcm + 0.5 * vod) / rout;
+    // outputs driven about the common mode while on, leaking to the rails while off
+    I(outp, vss) <+ on * (V(outp, vss) - V(cm2) - 0.5 * vod) / rout;
+    I(outn, vss) <+ on * (V(outn, vss) - V(cm2) + 0.5 * vod) / rout;
+    I(outp, vdd) <+ gleak_vdd * V(outp, vdd);
+    I(outp, vss) <+ gleak_vss * V(outp, vss);
+    I(outn, vdd) <+ gleak_vdd * V(outn, vdd);
+    I(outn, vss) <+ gleak_vss * V(outn, vss);
 
     I(vdd, vss) <+ idd * on;
 end

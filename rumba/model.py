@@ -26,7 +26,6 @@ SOURCE_OHMS = 100.0
 REFERENCE_HZ = 1e6
 TONE_HZ = 5e6
 TONE_CYCLES = 5
-WINDOW = 1.3
 NOISE_BAND = (1e3, 12e6)
 AMPLITUDE_TOL = 0.01
 CM_TOL = 0.010
@@ -62,7 +61,7 @@ def read_figure(text, name):
 
 
 # ==============================================================================
-# Gain and poles
+# Gain and loop
 # ==============================================================================
 
 
@@ -83,44 +82,108 @@ def arms(gains):
     return added
 
 
-def shape(frequency, gin, poles):
-    """Closed-loop response over its gain: two poles, w0 moved by current division."""
+LOOP_TOP_HZ = 250e6
+PASSBAND_HZ = 40e6
+PASSBAND_WEIGHT = 3.0
+LOOP_NAMES = ["fu", "ydiv", "fz", "kz", "fl", "kl", "fp", "kp", "qp", "kq", "tff", "kff"]
+LOOP_START = [50e6, 100.0, 45e6, 0.0, 80e6, 0.0, 150e6, 0.0, 0.9, 0.0, 0.3e-9, 0.0]
+
+
+def loop_gain(frequency, gin, loop):
+    """Differential loop gain: integrator, zero and lag, pole pair, each moving with the code.
+
+    The input network shares the summing-node current with the amplifier, so
+    the integrator falls as (ydiv + 2) / (ydiv + 1 + gin).
+    """
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    w0 = 2 * np.pi * poles["f0"] * np.sqrt((poles["ydiv"] + 2) / (poles["ydiv"] + 1 + gin))
-    q = poles["q0"] + poles["q1"] * (gin - 1)
-    return 1 / (1 + s / (w0 * q) + (s / w0) ** 2)
+    excess = gin - 1
+    wu = 2 * np.pi * loop["fu"] * (loop["ydiv"] + 2) / (loop["ydiv"] + 1 + gin)
+    wz = 2 * np.pi * loop["fz"] * math.exp(loop["kz"] * excess)
+    wl = 2 * np.pi * loop["fl"] * math.exp(loop["kl"] * excess)
+    wp = 2 * np.pi * loop["fp"] * math.exp(loop["kp"] * excess)
+    q = loop["qp"] * math.exp(loop["kq"] * excess)
+    return wu * (1 + s / wz) / (s * (1 + s / wl) * (1 + s / (wp * q) + (s / wp) ** 2))
 
 
-def loop_gain(frequency, gin, poles):
-    """Loop gain of the same two poles: an integrator at w0 q and a pole at w0 / q."""
-    closed = shape(frequency, gin, poles)
-    return closed / (1 - closed)
+def closed_loop(frequency, gin, loop):
+    """Closed loop, the input current into S (with its feed-forward part) times T/(1 + T)."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    tau = loop["tff"] + loop["kff"] * (gin - 1)
+    t = loop_gain(frequency, gin, loop)
+    return (gin + s * tau) * t / (1 + t)
 
 
 def bandwidth(frequency, response):
     return corner_frequency(frequency, 20 * np.log10(np.abs(response)), REFERENCE_HZ)
 
 
-def fit_poles(frequency, responses, gains, window=WINDOW):
-    """f0, ydiv, q0 and q1 from the magnitude at every code, 1 MHz to window x its bandwidth."""
-    if len(responses) != len(gains):
-        raise MeasureError("one response a gain needed")
-    bands = [bandwidth(frequency, response) for response in responses]
-    chosen = [(frequency >= REFERENCE_HZ) & (frequency <= window * band) for band in bands]
+def unpack_loop(x):
+    values = dict(zip(LOOP_NAMES, x))
+    for name in ("fu", "ydiv", "fz", "fl", "fp", "qp"):
+        values[name] = math.exp(values[name])
+    values["tff"] *= 1e-9
+    values["kff"] *= 1e-9
+    return values
 
-    def unpack(x):
-        return {"f0": math.exp(x[0]), "ydiv": math.exp(x[1]), "q0": math.exp(x[2]), "q1": x[3]}
+
+def fit_loop(frequency, loops, responses, gains, top_hz=LOOP_TOP_HZ, weight=PASSBAND_WEIGHT):
+    """Loop parameters from T at every code up to top_hz, and the closed loop up to 40 MHz.
+
+    The closed loop enters only through its passband, where the feed-forward
+    into S shows; the bandwidth follows from T.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    if not (len(loops) == len(responses) == len(gains) == len(CODES)):
+        raise MeasureError(f"expected {len(CODES)} loop gains, responses and gains")
+    if frequency[0] > REFERENCE_HZ or frequency[-1] < top_hz:
+        raise MeasureError(f"the sweep does not cover {REFERENCE_HZ:g} to {top_hz:g} Hz")
+    for loop in loops:
+        if not np.all(np.isfinite(loop)) or abs(loop[np.argmin(abs(frequency - REFERENCE_HZ))]) < 2:
+            raise MeasureError("a loop gain is not a number or below 2 at the reference frequency")
+    band = (frequency >= REFERENCE_HZ) & (frequency <= top_hz)
+    passband = (frequency >= REFERENCE_HZ) & (frequency <= PASSBAND_HZ)
 
     def residual(x):
-        poles = unpack(x)
-        return np.concatenate([20 * np.log10(np.abs(gain * shape(frequency[keep], gain, poles) / response[keep]))
-                               for response, gain, keep in zip(responses, gains, chosen)])
+        loop = unpack_loop(x)
+        parts = []
+        for measured, response, gain in zip(loops, responses, gains):
+            error = np.log(loop_gain(frequency[band], gain, loop) / measured[band])
+            closed = weight * np.log(closed_loop(frequency[passband], gain, loop) / response[passband])
+            parts += [error.real, error.imag, closed.real, closed.imag]
+        return np.concatenate(parts)
 
-    start = [math.log(bands[0]), math.log(10.0), 0.0, 0.0]
-    found = least_squares(residual, start, method="lm", max_nfev=4000)
-    if not found.success:
-        raise MeasureError(f"pole fit did not converge: {found.message}")
-    return unpack(found.x)
+    start = [math.log(value) if name in ("fu", "ydiv", "fz", "fl", "fp", "qp") else value
+             for name, value in zip(LOOP_NAMES, LOOP_START)]
+    start[LOOP_NAMES.index("tff")] *= 1e9
+    found = least_squares(residual, start, method="lm", max_nfev=20000)
+    if not found.success or not np.all(np.isfinite(found.x)):
+        raise MeasureError(f"loop fit did not converge: {found.message}")
+    return unpack_loop(found.x)
+
+
+def loop_error(frequency, loops, gains, loop, top_hz=LOOP_TOP_HZ):
+    """rms natural-log error of the fitted loop gain, 1 MHz to top_hz, worst code."""
+    band = (frequency >= REFERENCE_HZ) & (frequency <= top_hz)
+    return max(float(np.sqrt(np.mean(np.abs(np.log(loop_gain(frequency[band], gain, loop) / measured[band])) ** 2)))
+               for measured, gain in zip(loops, gains))
+
+
+def group_delay(frequency, response, at_hz):
+    """Group delay in s at at_hz, from the unwrapped phase."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[1] <= at_hz <= frequency[-2]:
+        raise MeasureError(f"{at_hz:g} Hz is outside the sweep")
+    phase = np.unwrap(np.angle(response))
+    delay = -np.gradient(phase, 2 * np.pi * frequency)
+    return float(np.interp(math.log10(at_hz), np.log10(frequency), delay))
+
+
+def delay_error(frequency, reference, model, at_hz=30e6):
+    """Largest group-delay difference at at_hz over every code, in s."""
+    if len(reference) != len(model) or not reference:
+        raise MeasureError("reference and model differ in length")
+    return max(abs(group_delay(frequency, found, at_hz) - group_delay(frequency, wanted, at_hz))
+               for wanted, found in zip(reference, model))
 
 
 def passband_error(frequency, reference, model, edge_hz=40e6):
@@ -160,7 +223,7 @@ def phasors(time, value, f0, cycles):
     return spectrum[cycles], spectrum[3 * cycles], float(time[-samples])
 
 
-def fit_distortion(tones, f0, poles):
+def fit_distortion(tones, f0, loop):
     """b3 and c3 from the third harmonic at two or more codes.
 
     tones holds (gain, input peak, record start, fundamental, third) for each
@@ -173,9 +236,9 @@ def fit_distortion(tones, f0, poles):
     rows, wanted = [], []
     for gain, peak, start, fundamental, third in tones:
         drive = peak * np.exp(1j * (2 * np.pi * f0 * start - np.pi / 2))
-        closed = gain * shape([3 * f0], gain, poles)[0]
-        loop = loop_gain([3 * f0], gain, poles)[0]
-        rows.append([-drive ** 3 / 4 * closed, -fundamental ** 3 / (4 * (1 + loop))])
+        closed = closed_loop([3 * f0], gain, loop)[0]
+        suppression = 1 + loop_gain([3 * f0], gain, loop)[0]
+        rows.append([-drive ** 3 / 4 * closed, -fundamental ** 3 / (4 * suppression)])
         wanted.append(third)
     rows, wanted = np.array(rows), np.array(wanted)
     system = np.vstack([rows.real, rows.imag])
@@ -241,11 +304,14 @@ def fit_wake(t_signal_ns, t_cm_ns, vcm_off, vcm_final, amplitude_tol=AMPLITUDE_T
 # ==============================================================================
 
 
-def transistor_dut():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
+def transistor_dut(header=None, netlist=None):
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run as a signoff command bench)")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise MeasureError(f"{path}: no such file")
     return f".include {header}\n.include {netlist}\n.include {ROOT / 'spice/rumba_gain.spice'}\n"
 
 
@@ -288,14 +354,16 @@ def simulate(text, folder, spiceinit=None):
 
 
 BENCHES = ["model_ac.sp", "model_noise.sp", "model_thd.sp", "model_wake.sp"]
+LOOP_BENCH = "model_loop.sp"
+LOOP_REPORT_HZ = [5e6, 15e6, 40e6]
 
 
-def run_benches(dut, folder):
-    """Every fit testbench around one device, its records gathered in folder. Returns the logs."""
-    logs = []
-    for bench in BENCHES:
+def run_benches(dut, folder, benches=BENCHES):
+    """Every fit testbench around one device, its records gathered in folder. Returns the logs by bench."""
+    logs = {}
+    for bench in benches:
         own = folder / bench[:-3]
-        logs.append(simulate(deck(dut, bench), own))
+        logs[bench] = simulate(deck(dut, bench), own)
         for path in own.glob("*.txt"):
             path.rename(folder / path.name)
     return logs
@@ -336,19 +404,49 @@ def wake_record(folder):
     return found
 
 
-def fit(folder):
+def loops(folder):
+    frequency, found = None, []
+    for code in CODES:
+        scale, loop = read_response(folder / f"loop{code}.txt")
+        if frequency is not None and not np.array_equal(scale, frequency):
+            raise MeasureError("loop gains swept on different frequencies")
+        frequency = scale
+        found.append(loop)
+    return frequency, found
+
+
+def fit_leak(path, vcm_off, vdd):
+    """Leakage of a floating output to each rail: the conductance at 1 Hz, split to hold vcm_off."""
+    frequency, values, _ = read_wrdata(path)
+    if values.shape[1] != 2 or frequency[0] > 10:
+        raise MeasureError(f"{path}: expected the real and imaginary output admittance from 1 Hz")
+    conductance = float(values[0, 0])
+    if not conductance > 0:
+        raise MeasureError(f"{path}: output conductance {conductance:g} S is not positive")
+    if not -0.1 < vcm_off < vdd + 0.1:
+        raise MeasureError(f"off level {vcm_off:g} V lies outside the supply")
+    share = min(max(vcm_off / vdd, 0.0), 1.0)
+    return {"gleak_vdd": conductance * share, "gleak_vss": conductance * (1 - share)}
+
+
+def fit(folder, vdd):
     """Every model parameter from the transistor runs in folder."""
     frequency, found = responses(folder)
+    loop_frequency, measured = loops(folder)
+    if not np.array_equal(frequency, loop_frequency):
+        raise MeasureError("loop gains and closed loops swept on different frequencies")
     gains = [gain_at(frequency, response) for response in found]
     params = {f"arm{index}": value for index, value in enumerate(arms(gains))}
-    poles = fit_poles(frequency, found, gains)
-    params |= poles
-    params |= fit_distortion(tone_records(folder, gains), TONE_HZ, poles)
+    loop = fit_loop(frequency, measured, found, gains)
+    params |= loop
+    params |= fit_distortion(tone_records(folder, gains), TONE_HZ, loop)
     noise_frequency, density0 = read_density(folder / "noise0.txt")
     _, density9 = read_density(folder / "noise9.txt")
     params |= fit_noise(noise_frequency, [density0, density9], [gains[0], gains[9]], float(os.environ["SIGNOFF_TEMP"]))
     woken = wake_record(folder)
-    params |= fit_wake(woken["t_signal_ns"], woken["t_cm_ns"], woken["vcm_off"], woken["cm_final"])
+    lags = fit_wake(woken["t_signal_ns"], woken["t_cm_ns"], woken["vcm_off"], woken["cm_final"])
+    params |= fit_leak(folder / "leak.txt", lags.pop("vcm_off"), vdd)
+    params |= lags
     return params
 
 
@@ -384,9 +482,9 @@ def main(argv=None):
 
         # transistors
         circuit = folder / "transistors"
-        logs = run_benches(transistor_dut(), circuit)
-        params = fit(circuit)
-        params["idd"] = read_figure(logs[0], "idd_a")
+        logs = run_benches(transistor_dut(), circuit, BENCHES + [LOOP_BENCH])
+        params = fit(circuit, vdd)
+        params["idd"] = read_figure(logs["model_ac.sp"], "idd_a")
 
         # model, through the same testbenches
         model = folder / "model"
@@ -396,7 +494,13 @@ def main(argv=None):
         measured = figures(circuit, "transistor_")
         predicted = figures(model, "model_")
         error, code = worst_error(measured["transistor_bw"], predicted["model_bw"])
-        deviation = passband_error(*responses(circuit), responses(model)[1])
+        frequency, wanted = responses(circuit)
+        found = responses(model)[1]
+        deviation = passband_error(frequency, wanted, found)
+        delay = delay_error(frequency, wanted, found)
+        gains = [gain_at(frequency, response) for response in wanted]
+        _, measured_loops = loops(circuit)
+        loop_rms = loop_error(frequency, measured_loops, gains, params)
         model_tones = tone_records(model, [1.0] * 10)
         circuit_tones = tone_records(circuit, [1.0] * 10)
     except MeasureError as error:
@@ -405,7 +509,16 @@ def main(argv=None):
 
     print(f"bw_error_pct = {abs(error):.4g}")
     print(f"bw_error_code = {code}")
-    print(f"model_passband_error_db = {deviation:.4g}")
+    print(f"passband_error_db = {deviation:.4g}")
+    print(f"gd_error_30m_ns = {delay * 1e9:.4g}")
+    print(f"loop_fit_rms = {loop_rms:.4g}")
+    for hz in LOOP_REPORT_HZ:
+        index = int(np.argmin(abs(frequency - hz)))
+        for code in (0, 9):
+            circuit_db = 20 * math.log10(abs(measured_loops[code][index]))
+            model_db = 20 * math.log10(abs(loop_gain(frequency[index], gains[code], params)))
+            print(f"transistor_loop_{code}_{hz / 1e6:.0f}m_db = {circuit_db:.4g}")
+            print(f"model_loop_{code}_{hz / 1e6:.0f}m_db = {model_db:.4g}")
     for name in ("bw_min_mhz", "gain_error_db", "noise_nv", "t_wake_ns"):
         print(f"model_{name} = {predicted['model_' + name]:.5g}")
         print(f"transistor_{name} = {measured['transistor_' + name]:.5g}")

@@ -24,6 +24,9 @@ RECORD_S = 2e-6
 WAKE_LIMIT_NS = 1000.0
 WAKE_STRETCH_NS = 300.0
 BURST_CODES = [0, 9, 3, 7, 1, 5]
+ANCHOR_CORNER = "tt"
+ANCHOR_MHZ = 20
+ANCHOR = RECORDS / "im3_anchor.txt"
 
 
 def read_params(path):
@@ -124,7 +127,45 @@ def header(kind, corners, runs):
     return "\n".join(lines) + "\n"
 
 
+def anchor(corners, out):
+    """Two-tone IM3 of the extracted core beside the model's, tt and 0 dB, written to build/records."""
+    dut, run = corner_setup(ANCHOR_CORNER)
+    fit = RECORDS / f"fit_{ANCHOR_CORNER}" / "spec" / "model" / ANCHOR_CORNER
+    circuit = model.transistor_dut(fit / "header.spice", fit / "cells.spice")
+    found = {}
+    for name, device in (("transistor", circuit), ("model", dut)):
+        folder = RECORDS / "anchor" / name
+        model.simulate(model.deck(device, "im3_anchor.sp"), folder, spiceinit())
+        time, values, _ = read_wrdata(folder / "anchor.txt")
+        if values.shape[1] != 2:
+            raise MeasureError(f"{folder / 'anchor.txt'}: expected outp and outn")
+        found[name] = intermodulation(time, values[:, 0] - values[:, 1], ANCHOR_MHZ * 1e6)["im3_dbc"]
+    difference = found["model"] - found["transistor"]
+    text = (f"transistor_im3_dbc = {found['transistor']:.2f}\n"
+            f"model_im3_dbc = {found['model']:.2f}\n"
+            f"difference_db = {difference:.2f}\n"
+            f"run = {run}\n")
+    ANCHOR.write_text(text)
+    return [(ANCHOR_CORNER, 0, ANCHOR_MHZ, found["transistor"], found["model"], difference)]
+
+
+def read_anchor(path=ANCHOR):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file (make im3-anchor)")
+    text = path.read_text()
+    found = {name: model.read_figure(text, name) for name in ("transistor_im3_dbc", "model_im3_dbc", "difference_db")}
+    return found
+
+
+def anchor_line(found):
+    return (f"# anchor at {ANCHOR_CORNER}, 0 dB, tones {ANCHOR_MHZ} and {ANCHOR_MHZ + 1} MHz: "
+            f"model {found['model_im3_dbc']:.2f} dBc, extracted core {found['transistor_im3_dbc']:.2f} dBc, "
+            f"model minus extracted core {found['difference_db']:+.2f} dB\n")
+
+
 def im3(corners, out):
+    beside = anchor_line(read_anchor())
     rows, runs = [], []
     for corner in corners:
         dut, run = corner_setup(corner)
@@ -137,7 +178,8 @@ def im3(corners, out):
                 found = intermodulation(time, values[:, 0] - values[:, 1], mhz * 1e6)
                 oip3 = db(found["tone_v"]) - found["im3_dbc"] / 2
                 rows.append((corner, code * 2, mhz, mhz + 1, found["tone_v"], found["im3_dbc"], oip3))
-    text = header("im3", corners, runs)
+    text = header("im3", corners, runs) + beside
+    print(beside.lstrip("# ").rstrip())
     text += "corner,gain_db,tone1_mhz,tone2_mhz,tone_peak_v,im3_dbc,oip3_dbv\n"
     text += "".join(f"{c},{g},{f1},{f2},{v:.4f},{i:.2f},{o:.2f}\n" for c, g, f1, f2, v, i, o in rows)
     (out / "im3.csv").write_text(text)
@@ -254,13 +296,13 @@ def plot_burst(traces, rows, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rumba.records")
-    parser.add_argument("kind", choices=["im3", "thd", "burst"])
+    parser.add_argument("kind", choices=["im3", "thd", "burst", "anchor"])
     parser.add_argument("--corners", default="tt,ss_hot")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)
     corners = args.corners.split(",")
     try:
-        rows = {"im3": im3, "thd": thd, "burst": burst}[args.kind](corners, Path(args.out))
+        rows = {"im3": im3, "thd": thd, "burst": burst, "anchor": anchor}[args.kind](corners, Path(args.out))
     except MeasureError as error:
         print(f"{args.kind} record failed: {error}", file=sys.stderr)
         return 1

@@ -12,15 +12,24 @@ from rumba.waveform import MeasureError
 
 FREQUENCY = np.logspace(5, math.log10(2e9), 240)
 GAINS = 10 ** (np.arange(10) / 10)
-POLES = {"f0": 120e6, "ydiv": 12.0, "q0": 1.3, "q1": -0.02}
+LOOP = {"fu": 51e6, "ydiv": 300.0, "fz": 44e6, "kz": -0.02, "fl": 76e6, "kl": -0.05,
+        "fp": 150e6, "kp": -0.01, "qp": 0.86, "kq": 0.02, "tff": 0.36e-9, "kff": -0.26e-9}
 
 
-def responses(poles=POLES):
-    return [gain * model.shape(FREQUENCY, gain, poles) for gain in GAINS]
+def loops(loop=LOOP):
+    return [model.loop_gain(FREQUENCY, gain, loop) for gain in GAINS]
+
+
+def responses(loop=LOOP):
+    return [model.closed_loop(FREQUENCY, gain, loop) for gain in GAINS]
+
+
+def worse(loop, **changes):
+    return dict(loop) | changes
 
 
 # ==============================================================================
-# Gain and poles
+# Gain and loop
 # ==============================================================================
 
 def test_arms_from_gains():
@@ -41,22 +50,50 @@ def test_arms_need_ten_codes():
 
 
 def test_gain_at_reference():
-    response = 3.0 * model.shape(FREQUENCY, 3.0, POLES)
+    response = model.closed_loop(FREQUENCY, 3.0, LOOP)
     assert model.gain_at(FREQUENCY, response) == pytest.approx(3.0, rel=1e-3)
 
 
-def test_known_poles_recovered():
-    found = model.fit_poles(FREQUENCY, responses(), GAINS)
-    for name in ("f0", "ydiv", "q0"):
-        assert found[name] == pytest.approx(POLES[name], rel=0.01)
-    assert found["q1"] == pytest.approx(POLES["q1"], abs=0.002)
+def test_known_loop_recovered():
+    found = model.fit_loop(FREQUENCY, loops(), responses(), GAINS)
+    for name in ("fu", "ydiv", "fz", "fl", "fp", "qp", "tff"):
+        assert found[name] == pytest.approx(LOOP[name], rel=0.01)
+    for name in ("kz", "kl", "kp", "kq"):
+        assert found[name] == pytest.approx(LOOP[name], abs=0.002)
+    assert found["kff"] == pytest.approx(LOOP["kff"], abs=0.01e-9)
+    assert model.loop_error(FREQUENCY, loops(), GAINS, found) < 1e-3
 
 
-def test_pole_order_kept():
-    # q0 above one puts the integrator above the second pole; swapped, q0 would be 1/1.3
-    found = model.fit_poles(FREQUENCY, responses(), GAINS)
-    w0 = 2 * math.pi * found["f0"] * math.sqrt((found["ydiv"] + 2) / (found["ydiv"] + 2))
-    assert w0 * found["q0"] / (w0 / found["q0"]) == pytest.approx(1.3 ** 2, rel=0.02)
+def test_loop_gain_doubled_is_caught():
+    found = model.fit_loop(FREQUENCY, [2 * loop for loop in loops()], responses(), GAINS)
+    assert found["fu"] == pytest.approx(2 * LOOP["fu"], rel=0.05)
+    assert model.loop_error(FREQUENCY, loops(), GAINS, found) > 0.5
+
+
+def test_swapped_zero_and_lag_are_caught():
+    swapped = worse(LOOP, fz=LOOP["fl"], fl=LOOP["fz"])
+    found = [model.closed_loop(FREQUENCY, gain, swapped) for gain in GAINS]
+    assert model.passband_error(FREQUENCY, responses(), found) > 0.3
+    assert model.loop_error(FREQUENCY, loops(), GAINS, swapped) > 0.1
+
+
+def test_loop_fit_needs_ten_codes():
+    with pytest.raises(MeasureError):
+        model.fit_loop(FREQUENCY, loops()[:9], responses()[:9], GAINS[:9])
+
+
+def test_loop_fit_refuses_a_broken_loop():
+    broken = loops()
+    broken[4] = np.full_like(broken[4], np.nan)
+    with pytest.raises(MeasureError):
+        model.fit_loop(FREQUENCY, broken, responses(), GAINS)
+
+
+def test_loop_fit_needs_the_band():
+    keep = FREQUENCY < 100e6
+    with pytest.raises(MeasureError):
+        model.fit_loop(FREQUENCY[keep], [loop[keep] for loop in loops()],
+                       [response[keep] for response in responses()], GAINS)
 
 
 def test_bandwidth_falls_with_code():
@@ -65,10 +102,51 @@ def test_bandwidth_falls_with_code():
 
 
 def test_closed_loop_from_loop_gain():
-    loop = model.loop_gain(FREQUENCY, 2.0, POLES)
-    assert np.allclose(loop / (1 + loop), model.shape(FREQUENCY, 2.0, POLES))
-    # integrator: loop gain falls 20 dB a decade well below the second pole
-    assert abs(loop[0] / loop[24]) == pytest.approx(10 ** (np.log10(FREQUENCY[24] / FREQUENCY[0])), rel=0.01)
+    loop = model.loop_gain(FREQUENCY, 2.0, worse(LOOP, tff=0.0, kff=0.0))
+    assert np.allclose(2.0 * loop / (1 + loop), model.closed_loop(FREQUENCY, 2.0, worse(LOOP, tff=0.0, kff=0.0)))
+    # integrator: loop gain falls 20 dB a decade well below its corners
+    assert abs(loop[0] / loop[24]) == pytest.approx(FREQUENCY[24] / FREQUENCY[0], rel=0.02)
+
+
+def test_passband_error_either_order():
+    reference = responses()
+    low = [response * (0.9 if index == 2 else 1.0) for index, response in enumerate(reference)]
+    high = [response * (1.05 if index == 7 else 1.0) for index, response in enumerate(reference)]
+    both = [a * b / r for a, b, r in zip(low, high, reference)]
+    expected = -20 * math.log10(0.9)
+    assert model.passband_error(FREQUENCY, reference, both) == pytest.approx(expected)
+    assert model.passband_error(FREQUENCY, both, reference) == pytest.approx(expected)
+    assert model.passband_error(FREQUENCY, reference, high) == pytest.approx(20 * math.log10(1.05))
+
+
+def test_passband_error_ignores_out_of_band():
+    reference = responses()
+    found = [response * np.where(FREQUENCY > 41e6, 2.0, 1.0) for response in reference]
+    assert model.passband_error(FREQUENCY, reference, found) == pytest.approx(0.0)
+
+
+def test_group_delay_of_known_pole():
+    pole = 1 / (1 + 1j * FREQUENCY / 100e6)
+    ratio = 30 / 100
+    expected = 1 / (2 * math.pi * 100e6) / (1 + ratio ** 2)
+    assert model.group_delay(FREQUENCY, pole, 30e6) == pytest.approx(expected, rel=0.01)
+
+
+def test_delay_error_either_order():
+    reference = responses()
+    late = [response * np.exp(-2j * np.pi * FREQUENCY * (2e-9 if index == 3 else 0.5e-9))
+            for index, response in enumerate(reference)]
+    assert model.delay_error(FREQUENCY, reference, late) == pytest.approx(2e-9, rel=0.01)
+    assert model.delay_error(FREQUENCY, late, reference) == pytest.approx(2e-9, rel=0.01)
+    assert model.delay_error(FREQUENCY, late[::-1], reference[::-1]) == pytest.approx(2e-9, rel=0.01)
+
+
+def test_loop_error_either_order():
+    measured = loops()
+    for index in (1, 8):
+        bent = list(measured)
+        bent[index] = bent[index] * 1.2
+        assert model.loop_error(FREQUENCY, bent, GAINS, LOOP) == pytest.approx(math.log(1.2), rel=1e-6)
 
 
 def test_worst_error_either_order():
@@ -92,23 +170,31 @@ def test_worst_error_bad_value():
 # Third-order terms
 # ==============================================================================
 
-def loop_record(gain, peak, b3, c3, poles, f0=5e6, cycles=5, settle=8, per_cycle=4000):
+def loop_record(gain, peak, b3, c3, loop, f0=5e6, cycles=5, settle=8, per_cycle=4000):
     """Time record of the model's loop equations, integrated by RK4."""
-    w0 = 2 * math.pi * poles["f0"] * math.sqrt((poles["ydiv"] + 2) / (poles["ydiv"] + 1 + gain))
-    q = poles["q0"] + poles["q1"] * (gain - 1)
-    wu, wp = w0 * q, w0 / q
+    excess = gain - 1
+    wu = 2 * math.pi * loop["fu"] * (loop["ydiv"] + 2) / (loop["ydiv"] + 1 + gain)
+    wz = 2 * math.pi * loop["fz"] * math.exp(loop["kz"] * excess)
+    wl = 2 * math.pi * loop["fl"] * math.exp(loop["kl"] * excess)
+    wp = 2 * math.pi * loop["fp"] * math.exp(loop["kp"] * excess)
+    q = loop["qp"] * math.exp(loop["kq"] * excess)
+    tau = loop["tff"] + loop["kff"] * excess
     step = 1 / (f0 * per_cycle)
     count = (settle + cycles) * per_cycle
 
     def slope(t, state):
+        integ, lead, pair, rate = state
         drive = peak * math.sin(2 * math.pi * f0 * t)
+        change = peak * 2 * math.pi * f0 * math.cos(2 * math.pi * f0 * t)
         shaped = drive - b3 * drive ** 3
-        out = state[1] - c3 * state[1] ** 3
-        return np.array([wu * (gain * shaped - out), wp * (state[0] - state[1])])
+        out = pair - c3 * pair ** 3
+        d_integ = wu * (gain * shaped + tau * (1 - 3 * b3 * drive ** 2) * change - out)
+        d_lead = wl * (integ + d_integ / wz - lead)
+        return np.array([d_integ, d_lead, wp * rate, wp * (lead - pair - rate / q)])
 
-    state, time, values = np.zeros(2), np.arange(count + 1) * step, []
+    state, time, values = np.zeros(4), np.arange(count + 1) * step, []
     for t in time:
-        values.append(state[1] - c3 * state[1] ** 3)
+        values.append(state[2] - c3 * state[2] ** 3)
         k1 = slope(t, state)
         k2 = slope(t + step / 2, state + step / 2 * k1)
         k3 = slope(t + step / 2, state + step / 2 * k2)
@@ -133,17 +219,17 @@ def test_known_third_order_terms_recovered():
     tones = []
     for gain in (GAINS[0], GAINS[9]):
         peak = 1.0 / gain
-        time, value = loop_record(gain, peak, b3, c3, POLES)
+        time, value = loop_record(gain, peak, b3, c3, LOOP)
         fundamental, third, start = model.phasors(time, value, 5e6, 5)
         tones.append((gain, peak, start, fundamental, third))
-    found = model.fit_distortion(tones, 5e6, POLES)
+    found = model.fit_distortion(tones, 5e6, LOOP)
     assert found["b3"] == pytest.approx(b3, rel=0.05)
     assert found["c3"] == pytest.approx(c3, rel=0.05)
 
 
 def test_distortion_needs_two_codes():
     with pytest.raises(MeasureError):
-        model.fit_distortion([(1.0, 1.0, 0.0, 1.0, 1e-3)], 5e6, POLES)
+        model.fit_distortion([(1.0, 1.0, 0.0, 1.0, 1e-3)], 5e6, LOOP)
 
 
 # ==============================================================================
@@ -227,3 +313,29 @@ def test_command_outside_signoff(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert model.main(["--folder", str(tmp_path)]) == 1
+
+
+def test_one_loop_missing(tmp_path):
+    rows = "".join(f"{f:.6e} 50.0 -10.0\n" for f in FREQUENCY)
+    for code in model.CODES[1:]:
+        (tmp_path / f"loop{code}.txt").write_text("frequency re im\n" + rows)
+    with pytest.raises(MeasureError):
+        model.loops(tmp_path)
+
+
+def test_leak_split_holds_the_off_level(tmp_path):
+    path = tmp_path / "leak.txt"
+    path.write_text("frequency yre yim\n" + "".join(f"{f} 2e-9 {f}e-11\n" for f in range(1, 5)))
+    found = model.fit_leak(path, 0.33, 3.3)
+    assert found["gleak_vdd"] + found["gleak_vss"] == pytest.approx(2e-9)
+    assert found["gleak_vdd"] * 3.3 / 2e-9 == pytest.approx(0.33)
+
+
+def test_leak_garbled(tmp_path):
+    path = tmp_path / "leak.txt"
+    path.write_text("frequency yre yim\n" + "".join(f"{f} -2e-9 {f}e-11\n" for f in range(1, 5)))
+    with pytest.raises(MeasureError):
+        model.fit_leak(path, 0.33, 3.3)
+    path.write_text("frequency yre\n" + "".join(f"{f} 2e-9\n" for f in range(1, 5)))
+    with pytest.raises(MeasureError):
+        model.fit_leak(path, 0.33, 3.3)

@@ -120,3 +120,26 @@ def test_params_garbled(tmp_path):
     path.write_text("arm0 = 1.002\nf0 = fast\n")
     with pytest.raises(MeasureError):
         records.read_params(path)
+
+
+def test_anchor_read(tmp_path):
+    path = tmp_path / "im3_anchor.txt"
+    path.write_text("transistor_im3_dbc = -70.10\nmodel_im3_dbc = -71.60\ndifference_db = -1.50\nrun = x\n")
+    found = records.read_anchor(path)
+    assert found["difference_db"] == pytest.approx(-1.5)
+    assert "-1.50 dB" in records.anchor_line(found)
+
+
+def test_anchor_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        records.read_anchor(tmp_path / "im3_anchor.txt")
+
+
+def test_anchor_garbled(tmp_path):
+    path = tmp_path / "im3_anchor.txt"
+    path.write_text("transistor_im3_dbc = -70.10\nmodel_im3_dbc = nope\ndifference_db = -1.50\n")
+    with pytest.raises(MeasureError):
+        records.read_anchor(path)
+    path.write_text("transistor_im3_dbc = -70.10\ndifference_db = -1.50\n")
+    with pytest.raises(MeasureError):
+        records.read_anchor(path)
