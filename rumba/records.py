@@ -44,8 +44,8 @@ def read_params(path):
             raise MeasureError(f"{path}: unparsed line {line!r}") from None
         if not equals or not name.strip():
             raise MeasureError(f"{path}: unparsed line {line!r}")
-    if "f0" not in params or "arm0" not in params:
-        raise MeasureError(f"{path}: no pole or gain parameters")
+    if "fu" not in params or "arm0" not in params:
+        raise MeasureError(f"{path}: no loop or gain parameters")
     return params
 
 

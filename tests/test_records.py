@@ -106,8 +106,8 @@ def test_burst_without_falling_edge():
 
 def test_params_read(tmp_path):
     path = tmp_path / "params.txt"
-    path.write_text("arm0 = 1.002\nf0 = 1.3e8\n")
-    assert records.read_params(path) == {"arm0": 1.002, "f0": 1.3e8}
+    path.write_text("arm0 = 1.002\nfu = 5.1e7\n")
+    assert records.read_params(path) == {"arm0": 1.002, "fu": 5.1e7}
 
 
 def test_params_missing(tmp_path):
@@ -117,7 +117,7 @@ def test_params_missing(tmp_path):
 
 def test_params_garbled(tmp_path):
     path = tmp_path / "params.txt"
-    path.write_text("arm0 = 1.002\nf0 = fast\n")
+    path.write_text("arm0 = 1.002\nfu = fast\n")
     with pytest.raises(MeasureError):
         records.read_params(path)
 
@@ -143,3 +143,10 @@ def test_anchor_garbled(tmp_path):
     path.write_text("transistor_im3_dbc = -70.10\ndifference_db = -1.50\n")
     with pytest.raises(MeasureError):
         records.read_anchor(path)
+
+
+def test_params_of_the_old_poles_refused(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("arm0 = 1.002\nf0 = 1.3e8\n")
+    with pytest.raises(MeasureError):
+        records.read_params(path)
