@@ -15,7 +15,7 @@ inout inp, inn, outp, outn, vocm, en, g0, g1, g2, g3, g4, g5, g6, g7, g8, vdd, v
 electrical inp, inn, outp, outn, vocm, en, g0, g1, g2, g3, g4, g5, g6, g7, g8, vdd, vss;
 
 // loop states, wake-up lags, common-mode trackers and noise sources
-electrical integ, lead, pair, rate;
+electrical integ, pair, rate;
 electrical sig1, sig2, cm1, cm2;
 electrical noise_in, noise_sum;
 
@@ -35,21 +35,13 @@ parameter real arm7 = 1.0308    from [0:inf);
 parameter real arm8 = 1.2977    from [0:inf);
 parameter real arm9 = 1.6337    from [0:inf);
 
-// loop gain at the 0 dB code and its log slope against gin - 1
-parameter real fu     = 50e6    from (0:inf);
-parameter real ydiv   = 100     from (0:inf);
-parameter real fz     = 45e6    from (0:inf);
-parameter real kz     = 0.0;
-parameter real fl     = 80e6    from (0:inf);
-parameter real kl     = 0.0;
-parameter real fp     = 150e6   from (0:inf);
+// loop gain: integrator and pole pair at the 0 dB code, pair log slope
+// against gin - 1
+parameter real fu     = 57e6    from (0:inf);
+parameter real ydiv   = 450     from (0:inf);
+parameter real fp     = 193e6   from (0:inf);
 parameter real kp     = 0.0;
-parameter real qp     = 0.9     from (0:inf);
-parameter real kq     = 0.0;
-
-// feed-forward into the summing node, as a time constant on the input
-parameter real tff    = 0.0;
-parameter real kff    = 0.0;
+parameter real qp     = 0.63    from (0:inf);
 
 // third-order terms: input side (buffer, input arms) and amplifier output
 parameter real b3     = 0.0;
@@ -81,7 +73,7 @@ parameter real tau_track = 1e-9   from (0:inf);
 // Behaviour
 // =============================================================================
 
-real vhalf, on, gin, excess, wu, wz, wl, wp, q, tau, vin, vin_shaped, drive, vod, vcm_out, track;
+real vhalf, on, gin, wu, wp, vin, vin_shaped, drive, vod, vcm_out, track;
 
 analog function real level;
     input v, threshold, width;
@@ -106,13 +98,8 @@ analog begin
         + arm9 * level(V(g8, vss), vhalf, vsmooth);
 
     // loop corners at this code
-    excess = gin - 1.0;
-    wu  = `M_TWO_PI * fu * (ydiv + 2.0) / (ydiv + 1.0 + gin);
-    wz  = `M_TWO_PI * fz * exp(kz * excess);
-    wl  = `M_TWO_PI * fl * exp(kl * excess);
-    wp  = `M_TWO_PI * fp * exp(kp * excess);
-    q   = qp * exp(kq * excess);
-    tau = tff + kff * excess;
+    wu = `M_TWO_PI * fu * (ydiv + 2.0) / (ydiv + 1.0 + gin);
+    wp = `M_TWO_PI * fp * exp(kp * (gin - 1.0));
 
     // wake-up lags, signal and common mode
     I(sig1) <+ tau_sig * ddt(V(sig1)) + V(sig1) - on;
@@ -134,15 +121,14 @@ analog begin
     // input side, with its third-order term
     vin        = V(inp, inn) + V(noise_in);
     vin_shaped = V(sig2) * (vin - b3 * vin * vin * vin);
-    drive      = gin * vin_shaped + tau * ddt(vin_shaped);
+    drive      = gin * vin_shaped;
 
-    // loop: integrator, zero and lag, pole pair; the output third-order term
+    // loop: integrator, then the pole pair; the output third-order term
     // sits inside the loop, so 1 + T suppresses it
     vod = V(pair) - c3 * V(pair) * V(pair) * V(pair);
     I(integ) <+ ddt(V(integ)) / wu - (drive - vod + V(noise_sum));
-    I(lead)  <+ ddt(V(lead)) / wl + V(lead) - V(integ) - ddt(V(integ)) / wz;
     I(pair)  <+ ddt(V(pair)) / wp - V(rate);
-    I(rate)  <+ ddt(V(rate)) / wp + V(rate) / q + V(pair) - V(lead);
+    I(rate)  <+ ddt(V(rate)) / wp + V(rate) / qp + V(pair) - V(integ);
 
     // outputs driven about the common mode while on, leaking to the rails while off
     I(outp, vss) <+ on * (V(outp, vss) - V(cm2) - 0.5 * vod) / rout;

@@ -82,35 +82,28 @@ def arms(gains):
     return added
 
 
-LOOP_TOP_HZ = 250e6
-PASSBAND_HZ = 40e6
-PASSBAND_WEIGHT = 3.0
-LOOP_NAMES = ["fu", "ydiv", "fz", "kz", "fl", "kl", "fp", "kp", "qp", "kq", "tff", "kff"]
-LOOP_START = [50e6, 100.0, 45e6, 0.0, 80e6, 0.0, 150e6, 0.0, 0.9, 0.0, 0.3e-9, 0.0]
+LOOP_TOP_HZ = 80e6
+LOOP_NAMES = ["fu", "ydiv", "fp", "kp", "qp"]
+LOOP_START = [50e6, 100.0, 150e6, 0.0, 0.8]
+POSITIVE = ("fu", "ydiv", "fp", "qp")
 
 
 def loop_gain(frequency, gin, loop):
-    """Differential loop gain: integrator, zero and lag, pole pair, each moving with the code.
+    """Differential loop gain: an integrator times one damped pole pair.
 
     The input network shares the summing-node current with the amplifier, so
     the integrator falls as (ydiv + 2) / (ydiv + 1 + gin).
     """
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    excess = gin - 1
     wu = 2 * np.pi * loop["fu"] * (loop["ydiv"] + 2) / (loop["ydiv"] + 1 + gin)
-    wz = 2 * np.pi * loop["fz"] * math.exp(loop["kz"] * excess)
-    wl = 2 * np.pi * loop["fl"] * math.exp(loop["kl"] * excess)
-    wp = 2 * np.pi * loop["fp"] * math.exp(loop["kp"] * excess)
-    q = loop["qp"] * math.exp(loop["kq"] * excess)
-    return wu * (1 + s / wz) / (s * (1 + s / wl) * (1 + s / (wp * q) + (s / wp) ** 2))
+    wp = 2 * np.pi * loop["fp"] * math.exp(loop["kp"] * (gin - 1))
+    return wu / (s * (1 + s / (wp * loop["qp"]) + (s / wp) ** 2))
 
 
 def closed_loop(frequency, gin, loop):
-    """Closed loop, the input current into S (with its feed-forward part) times T/(1 + T)."""
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    tau = loop["tff"] + loop["kff"] * (gin - 1)
+    """Closed loop, the input current into S times T/(1 + T)."""
     t = loop_gain(frequency, gin, loop)
-    return (gin + s * tau) * t / (1 + t)
+    return gin * t / (1 + t)
 
 
 def bandwidth(frequency, response):
@@ -119,42 +112,34 @@ def bandwidth(frequency, response):
 
 def unpack_loop(x):
     values = dict(zip(LOOP_NAMES, x))
-    for name in ("fu", "ydiv", "fz", "fl", "fp", "qp"):
+    for name in POSITIVE:
         values[name] = math.exp(values[name])
-    values["tff"] *= 1e-9
-    values["kff"] *= 1e-9
     return values
 
 
-def fit_loop(frequency, loops, responses, gains, top_hz=LOOP_TOP_HZ, weight=PASSBAND_WEIGHT):
-    """Loop parameters from T at every code up to top_hz, and the closed loop up to 40 MHz.
-
-    The closed loop enters only through its passband, where the feed-forward
-    into S shows; the bandwidth follows from T.
-    """
+def fit_loop(frequency, loops, gains, top_hz=LOOP_TOP_HZ):
+    """Loop parameters from T at every code, 1 MHz to top_hz."""
     frequency = np.asarray(frequency, dtype=float)
-    if not (len(loops) == len(responses) == len(gains) == len(CODES)):
-        raise MeasureError(f"expected {len(CODES)} loop gains, responses and gains")
+    if not (len(loops) == len(gains) == len(CODES)):
+        raise MeasureError(f"expected {len(CODES)} loop gains and gains")
     if frequency[0] > REFERENCE_HZ or frequency[-1] < top_hz:
         raise MeasureError(f"the sweep does not cover {REFERENCE_HZ:g} to {top_hz:g} Hz")
     for loop in loops:
-        if not np.all(np.isfinite(loop)) or abs(loop[np.argmin(abs(frequency - REFERENCE_HZ))]) < 2:
-            raise MeasureError("a loop gain is not a number or below 2 at the reference frequency")
+        if len(loop) != len(frequency) or not np.all(np.isfinite(loop)):
+            raise MeasureError("a loop gain is not a number or not on the sweep")
+        if abs(loop[np.argmin(abs(frequency - REFERENCE_HZ))]) < 2:
+            raise MeasureError("a loop gain is below 2 at the reference frequency")
     band = (frequency >= REFERENCE_HZ) & (frequency <= top_hz)
-    passband = (frequency >= REFERENCE_HZ) & (frequency <= PASSBAND_HZ)
 
     def residual(x):
         loop = unpack_loop(x)
         parts = []
-        for measured, response, gain in zip(loops, responses, gains):
+        for measured, gain in zip(loops, gains):
             error = np.log(loop_gain(frequency[band], gain, loop) / measured[band])
-            closed = weight * np.log(closed_loop(frequency[passband], gain, loop) / response[passband])
-            parts += [error.real, error.imag, closed.real, closed.imag]
+            parts += [error.real, error.imag]
         return np.concatenate(parts)
 
-    start = [math.log(value) if name in ("fu", "ydiv", "fz", "fl", "fp", "qp") else value
-             for name, value in zip(LOOP_NAMES, LOOP_START)]
-    start[LOOP_NAMES.index("tff")] *= 1e9
+    start = [math.log(value) if name in POSITIVE else value for name, value in zip(LOOP_NAMES, LOOP_START)]
     found = least_squares(residual, start, method="lm", max_nfev=20000)
     if not found.success or not np.all(np.isfinite(found.x)):
         raise MeasureError(f"loop fit did not converge: {found.message}")
@@ -437,7 +422,7 @@ def fit(folder, vdd):
         raise MeasureError("loop gains and closed loops swept on different frequencies")
     gains = [gain_at(frequency, response) for response in found]
     params = {f"arm{index}": value for index, value in enumerate(arms(gains))}
-    loop = fit_loop(frequency, measured, found, gains)
+    loop = fit_loop(frequency, measured, gains)
     params |= loop
     params |= fit_distortion(tone_records(folder, gains), TONE_HZ, loop)
     noise_frequency, density0 = read_density(folder / "noise0.txt")

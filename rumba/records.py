@@ -44,8 +44,14 @@ def read_params(path):
             raise MeasureError(f"{path}: unparsed line {line!r}") from None
         if not equals or not name.strip():
             raise MeasureError(f"{path}: unparsed line {line!r}")
-    if "fu" not in params or "arm0" not in params:
-        raise MeasureError(f"{path}: no loop or gain parameters")
+    missing = [name for name in ["arm0"] + model.LOOP_NAMES if name not in params]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+
+    # A file from an earlier loop form would pass names the model no longer has.
+    stale = sorted(set(params) & {"f0", "fz", "kz", "fl", "kl", "kq", "tff", "kff"})
+    if stale:
+        raise MeasureError(f"{path}: parameters of an earlier loop form ({', '.join(stale)})")
     return params
 
 

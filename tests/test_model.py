@@ -12,8 +12,7 @@ from rumba.waveform import MeasureError
 
 FREQUENCY = np.logspace(5, math.log10(2e9), 240)
 GAINS = 10 ** (np.arange(10) / 10)
-LOOP = {"fu": 51e6, "ydiv": 300.0, "fz": 44e6, "kz": -0.02, "fl": 76e6, "kl": -0.05,
-        "fp": 150e6, "kp": -0.01, "qp": 0.86, "kq": 0.02, "tff": 0.36e-9, "kff": -0.26e-9}
+LOOP = {"fu": 57e6, "ydiv": 435.0, "fp": 194e6, "kp": -0.026, "qp": 0.62}
 
 
 def loops(loop=LOOP):
@@ -55,55 +54,70 @@ def test_gain_at_reference():
 
 
 def test_known_loop_recovered():
-    found = model.fit_loop(FREQUENCY, loops(), responses(), GAINS)
-    for name in ("fu", "ydiv", "fz", "fl", "fp", "qp", "tff"):
+    found = model.fit_loop(FREQUENCY, loops(), GAINS)
+    for name in ("fu", "ydiv", "fp", "qp"):
         assert found[name] == pytest.approx(LOOP[name], rel=0.01)
-    for name in ("kz", "kl", "kp", "kq"):
-        assert found[name] == pytest.approx(LOOP[name], abs=0.002)
-    assert found["kff"] == pytest.approx(LOOP["kff"], abs=0.01e-9)
+    assert found["kp"] == pytest.approx(LOOP["kp"], rel=0.01)
     assert model.loop_error(FREQUENCY, loops(), GAINS, found) < 1e-3
 
 
 def test_loop_gain_doubled_is_caught():
-    found = model.fit_loop(FREQUENCY, [2 * loop for loop in loops()], responses(), GAINS)
-    assert found["fu"] == pytest.approx(2 * LOOP["fu"], rel=0.05)
+    found = model.fit_loop(FREQUENCY, [2 * loop for loop in loops()], GAINS)
+    assert found["fu"] == pytest.approx(2 * LOOP["fu"], rel=0.01)
     assert model.loop_error(FREQUENCY, loops(), GAINS, found) > 0.5
 
 
-def test_swapped_zero_and_lag_are_caught():
-    swapped = worse(LOOP, fz=LOOP["fl"], fl=LOOP["fz"])
+def test_pole_pair_halved_is_caught():
+    halved = worse(LOOP, fp=LOOP["fp"] / 2)
+    found = [model.closed_loop(FREQUENCY, gain, halved) for gain in GAINS]
+    assert model.passband_error(FREQUENCY, responses(), found) > 0.3
+    assert model.loop_error(FREQUENCY, loops(), GAINS, halved) > 0.1
+
+
+def test_swapped_integrator_and_pair_are_caught():
+    swapped = worse(LOOP, fu=LOOP["fp"], fp=LOOP["fu"])
     found = [model.closed_loop(FREQUENCY, gain, swapped) for gain in GAINS]
     assert model.passband_error(FREQUENCY, responses(), found) > 0.3
     assert model.loop_error(FREQUENCY, loops(), GAINS, swapped) > 0.1
+    bands = [model.bandwidth(FREQUENCY, response) for response in responses()]
+    error, _ = model.worst_error(bands, [model.bandwidth(FREQUENCY, response) for response in found])
+    assert abs(error) > 10
 
 
 def test_loop_fit_needs_ten_codes():
     with pytest.raises(MeasureError):
-        model.fit_loop(FREQUENCY, loops()[:9], responses()[:9], GAINS[:9])
+        model.fit_loop(FREQUENCY, loops()[:9], GAINS[:9])
 
 
 def test_loop_fit_refuses_a_broken_loop():
     broken = loops()
     broken[4] = np.full_like(broken[4], np.nan)
     with pytest.raises(MeasureError):
-        model.fit_loop(FREQUENCY, broken, responses(), GAINS)
+        model.fit_loop(FREQUENCY, broken, GAINS)
+
+
+def test_loop_fit_refuses_a_short_loop():
+    broken = loops()
+    broken[6] = broken[6][:-3]
+    with pytest.raises(MeasureError):
+        model.fit_loop(FREQUENCY, broken, GAINS)
 
 
 def test_loop_fit_needs_the_band():
-    keep = FREQUENCY < 100e6
+    keep = FREQUENCY < 60e6
     with pytest.raises(MeasureError):
-        model.fit_loop(FREQUENCY[keep], [loop[keep] for loop in loops()],
-                       [response[keep] for response in responses()], GAINS)
+        model.fit_loop(FREQUENCY[keep], [loop[keep] for loop in loops()], GAINS)
 
 
-def test_bandwidth_falls_with_code():
-    bands = [model.bandwidth(FREQUENCY, response) for response in responses()]
-    assert all(later < earlier for earlier, later in zip(bands, bands[1:]))
+def test_integrator_follows_the_current_division():
+    low, high = loops()[0][0], loops()[9][0]
+    expected = (LOOP["ydiv"] + 1 + GAINS[0]) / (LOOP["ydiv"] + 1 + GAINS[9])
+    assert abs(high / low) == pytest.approx(expected, rel=1e-4)
 
 
 def test_closed_loop_from_loop_gain():
-    loop = model.loop_gain(FREQUENCY, 2.0, worse(LOOP, tff=0.0, kff=0.0))
-    assert np.allclose(2.0 * loop / (1 + loop), model.closed_loop(FREQUENCY, 2.0, worse(LOOP, tff=0.0, kff=0.0)))
+    loop = model.loop_gain(FREQUENCY, 2.0, LOOP)
+    assert np.allclose(2.0 * loop / (1 + loop), model.closed_loop(FREQUENCY, 2.0, LOOP))
     # integrator: loop gain falls 20 dB a decade well below its corners
     assert abs(loop[0] / loop[24]) == pytest.approx(FREQUENCY[24] / FREQUENCY[0], rel=0.02)
 
@@ -172,29 +186,21 @@ def test_worst_error_bad_value():
 
 def loop_record(gain, peak, b3, c3, loop, f0=5e6, cycles=5, settle=8, per_cycle=4000):
     """Time record of the model's loop equations, integrated by RK4."""
-    excess = gain - 1
     wu = 2 * math.pi * loop["fu"] * (loop["ydiv"] + 2) / (loop["ydiv"] + 1 + gain)
-    wz = 2 * math.pi * loop["fz"] * math.exp(loop["kz"] * excess)
-    wl = 2 * math.pi * loop["fl"] * math.exp(loop["kl"] * excess)
-    wp = 2 * math.pi * loop["fp"] * math.exp(loop["kp"] * excess)
-    q = loop["qp"] * math.exp(loop["kq"] * excess)
-    tau = loop["tff"] + loop["kff"] * excess
+    wp = 2 * math.pi * loop["fp"] * math.exp(loop["kp"] * (gain - 1))
     step = 1 / (f0 * per_cycle)
     count = (settle + cycles) * per_cycle
 
     def slope(t, state):
-        integ, lead, pair, rate = state
+        integ, pair, rate = state
         drive = peak * math.sin(2 * math.pi * f0 * t)
-        change = peak * 2 * math.pi * f0 * math.cos(2 * math.pi * f0 * t)
-        shaped = drive - b3 * drive ** 3
         out = pair - c3 * pair ** 3
-        d_integ = wu * (gain * shaped + tau * (1 - 3 * b3 * drive ** 2) * change - out)
-        d_lead = wl * (integ + d_integ / wz - lead)
-        return np.array([d_integ, d_lead, wp * rate, wp * (lead - pair - rate / q)])
+        d_integ = wu * (gain * (drive - b3 * drive ** 3) - out)
+        return np.array([d_integ, wp * rate, wp * (integ - pair - rate / loop["qp"])])
 
-    state, time, values = np.zeros(4), np.arange(count + 1) * step, []
+    state, time, values = np.zeros(3), np.arange(count + 1) * step, []
     for t in time:
-        values.append(state[2] - c3 * state[2] ** 3)
+        values.append(state[1] - c3 * state[1] ** 3)
         k1 = slope(t, state)
         k2 = slope(t + step / 2, state + step / 2 * k1)
         k3 = slope(t + step / 2, state + step / 2 * k2)

@@ -10,6 +10,7 @@ import pytest
 from rumba import records
 from rumba.waveform import MeasureError
 
+LOOP_TEXT = "arm0 = 1.002\nfu = 5.69e7\nydiv = 435\nfp = 1.94e8\nkp = -0.026\nqp = 0.62\n"
 STEP = 0.25e-9
 TIME = np.arange(12000) * STEP
 
@@ -106,8 +107,8 @@ def test_burst_without_falling_edge():
 
 def test_params_read(tmp_path):
     path = tmp_path / "params.txt"
-    path.write_text("arm0 = 1.002\nfu = 5.1e7\n")
-    assert records.read_params(path) == {"arm0": 1.002, "fu": 5.1e7}
+    path.write_text(LOOP_TEXT)
+    assert records.read_params(path)["qp"] == 0.62
 
 
 def test_params_missing(tmp_path):
@@ -117,7 +118,7 @@ def test_params_missing(tmp_path):
 
 def test_params_garbled(tmp_path):
     path = tmp_path / "params.txt"
-    path.write_text("arm0 = 1.002\nfu = fast\n")
+    path.write_text(LOOP_TEXT.replace("5.69e7", "fast"))
     with pytest.raises(MeasureError):
         records.read_params(path)
 
@@ -148,5 +149,19 @@ def test_anchor_garbled(tmp_path):
 def test_params_of_the_old_poles_refused(tmp_path):
     path = tmp_path / "params.txt"
     path.write_text("arm0 = 1.002\nf0 = 1.3e8\n")
+    with pytest.raises(MeasureError):
+        records.read_params(path)
+
+
+def test_params_of_the_zero_and_lag_refused(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text(LOOP_TEXT + "fz = 4.5e7\nfl = 8e7\ntff = 3.6e-10\n")
+    with pytest.raises(MeasureError):
+        records.read_params(path)
+
+
+def test_params_without_the_pole_pair(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text(LOOP_TEXT.replace("qp = 0.62\n", ""))
     with pytest.raises(MeasureError):
         records.read_params(path)
