@@ -13,8 +13,9 @@ Rumba-Gain is a fully differential programmable-gain amplifier hard macro for
 the analog front end of a VDSL receiver, between the line interface and a
 12-bit ADC. It is built on IHP SG13G2 with sg13_hv MOS devices, rppd resistors
 and MIM capacitors, for a 3.0 to 3.6 V supply and -40 to 85 C. The gain is set
-from 0 to 18 dB in 2 dB steps by a thermometer code, and the -3 dB bandwidth
-stays above 125 MHz at every code and corner.
+from 0 to 18 dB in 2 dB steps by a thermometer code. The -3 dB bandwidth
+stays above 85 MHz at every code and corner, and up to 40 MHz the response
+stays within 0.4 dB above and 0.9 dB below its 1 MHz gain.
 
 The macro is an inverting resistor-feedback PGA around a current amplifier with
 a low input impedance. Each input drives a PMOS super-source-follower buffer.
@@ -97,10 +98,11 @@ Mode         Pins               Behaviour
 Active       en high            gain 2k dB at code k, outputs at vocm
 Power-down   en low             every bias line off, vco and vcz at vdd, no path
                                 from vdd, vocm or the inputs, outputs float
-                                (0.019 uA worst, ff_hot)
+                                (0.020 uA worst, ff_hot)
 Wake-up      en rising          bias start-up, then both common-mode loops and
-                                the signal loop settle, 189 ns worst to 1 %
-                                amplitude and 10 mV common mode
+                                the signal loop settle, 343 ns worst to 1 %
+                                amplitude and 10 mV common mode from the
+                                power-down state
 Code change  g0 to g8, en high  one arm switches at each 2 dB step, the loop
                                 gain does not move, no pattern opens the loop
 ============ ================== ================================================
@@ -120,12 +122,12 @@ time, every wake-up meets the wake-up limit.
 The figures below are the worst of the five sign-off corners (tt at 3.3 V and
 27 C, ss at 3.0 V and -40 C or 85 C, ff at 3.6 V and -40 C or 85 C), from the
 release attempt ``signoff run signoff/rumba_gain.toml --release`` of
-2026-12-23 on commit 780f555 (Section 14). The source column names the netlist
-that each figure comes from. "Extracted core" means the whole macro with
-curamp, cmfb and srn extracted from their drawn layouts (capacitance only; srn
-through the reduced netlist that the design notes, Section 2.10, describe),
-and inbuf and bias from their schematics, with estimated wire loads on the
-nets between blocks. Mismatch rows take seeded samples at tt.
+2026-12-24 on commit @COMMIT@ (Section 14). The source column names the
+netlist that each figure comes from. "Extracted core" means the whole macro
+with curamp, cmfb and srn extracted from their drawn layouts (capacitance
+only; srn through the reduced netlist that the design notes, Section 2.10,
+describe), and inbuf and bias from their schematics, with estimated wire loads
+on the nets between blocks. Mismatch rows take seeded samples at tt.
 
 The specification's binding rows, and the model's agreement row, are given
 first.
@@ -133,35 +135,41 @@ first.
 ===================================== ============== ============ ========= ==============
 Parameter                             Limit          Worst        Corner    Source
 ===================================== ============== ============ ========= ==============
-Gain error at 1 MHz, transient        0.4 dB         0.029 dB     ss_cold   extracted core
-Gain error at 1 MHz, every code       0.4 dB         0.029 dB     ss_cold   extracted core
-Gain error with mismatch (10 seeds)   0.4 dB         0.038 dB     tt        extracted core
--3 dB bandwidth, lowest code          40 MHz min     128.4 MHz    ss_hot    extracted core
-Bandwidth spread over codes           1.25 max       1.149        ss_hot    extracted core
-Passband droop to 40 MHz              none           1.29 dB      ss_cold   extracted core
-Peak above 40 MHz                     none           3.07 dB      ss_cold   extracted core
-THD, 5 MHz, 2 Vpp out, 0 dB           -60 dBc        -66.8 dBc    ss_hot    extracted core
-THD, 5 MHz, 2 Vpp out, 18 dB          -60 dBc        -74.8 dBc    ss_hot    extracted core
-THD with mismatch, 0 dB (5 seeds)     -60 dBc        -72.0 dBc    tt        extracted core
+Gain error at 1 MHz, transient        0.4 dB         0.032 dB     ss_cold   extracted core
+Gain error at 1 MHz, every code       0.4 dB         0.032 dB     ss_cold   extracted core
+Gain error with mismatch (10 seeds)   0.4 dB         0.041 dB     tt        extracted core
+-3 dB bandwidth, lowest code          40 MHz min     87.2 MHz     ss_hot    extracted core
+Bandwidth spread over codes           1.25 max       1.053        ff_hot    extracted core
+THD, 5 MHz, 2 Vpp out, 0 dB           -60 dBc        -66.6 dBc    ss_hot    extracted core
+THD, 5 MHz, 2 Vpp out, 18 dB          -60 dBc        -74.3 dBc    ss_hot    extracted core
+THD with mismatch, 0 dB (5 seeds)     -60 dBc        -71.8 dBc    tt        extracted core
 Input noise, 1 to 12 MHz, 18 dB       15 nV/rtHz     14.2 nV/rtHz ss_hot    extracted core
-Wake-up to 1 % and 10 mV              1000 ns        189 ns       ss_cold   extracted core
+Wake-up to 1 % and 10 mV              1000 ns        343 ns       ss_cold   extracted core
 Active power                          30 mW          25.1 mW      tt only   extracted core
 Power-down current                    2 uA           0.019 uA     ff_hot    extracted core
 Start-up from a supply ramp           0.99 to 1.01   1.00         all       extracted core
-Phase margin, every loop              45 deg min     49.4 deg     ff_cold   extracted core
-Model bandwidth error, worst code     10 %           2.8 %        ss_cold   model
+Phase margin, every loop              45 deg min     @PMALL@
+Model bandwidth error, worst code     10 %           @MODELBW@
 ===================================== ============== ============ ========= ==============
 
 The stretch rows are printed and gate nothing. THD at 0 dB misses the
--70 dBc stretch at the hot corners (-66.8 dBc at ss_hot), THD at 18 dB meets it
-(-74.8 dBc), and the wake-up meets the 300 ns stretch (189 ns).
+-70 dBc stretch at the hot corners (-66.6 dBc at ss_hot) and THD at 18 dB
+meets it (-74.3 dBc). The wake-up from the power-down state misses the 300 ns
+stretch at ss_cold (343 ns at code 0, the output common mode settling last)
+and meets it at the other four corners (248.5 ns at most).
 
-The project's own rows follow, for the blocks and their loops.
+The project's own rows follow, for the closed loop, the blocks and their
+loops.
 
 ===================================== ============== ============ ========= =================
 Parameter                             Limit          Worst        Corner    Source
 ===================================== ============== ============ ========= =================
-Power-down current, pins held         2 uA           0.019 uA     ff_hot    extracted core
+Passband peak, 1 and 2 pF             0.5 dB         0.39 dB      ff_hot    extracted core
+Passband droop to 40 MHz, 1 and 2 pF  1.0 dB         0.86 dB      ss_hot    extracted core
+Gain margin, differential loop        10 dB min      @GM@
+Least abs(1 + T), differential loop   0.7 min        @OMT@
+Closed-loop excess over the loop      0.3 dB         @CLX@
+Power-down current, pins held         2 uA           0.020 uA     ff_hot    extracted core
 Output release from each rail         20 mV          0.95 mV      ff_hot    extracted core
 Buffer output impedance, 1 MHz        2 ohm          1.36 ohm     ss_hot    schematic
 Buffer output impedance, 100 MHz      10 ohm         11.9 ohm     ss_hot    schematic (unmet)
@@ -171,38 +179,24 @@ Buffer trough margin                  0.25 V min     0.273 V      ff_hot    sche
 Buffer loop margin, 18 dB / 0 dB      45 deg min     56.3 deg     ff_cold   schematic
 Switch arm HD3, codes 0 and 9         -80 dBc        -82.7 dBc    ff_hot    extracted srn
 Unit quantisation gain error          0.05 dB        0.017 dB     tt        extracted srn
-Amplifier loop margins (four loops)   45 deg min     51.1 deg     ff_hot    extracted amp
-Amplifier DC loop gain                60 dB min      64.5 dB      ff_hot    extracted amp
-Amplifier open-loop HD3               -56 dBc        -65.1 dBc    ss_hot    extracted amp
+Amplifier loop margins (four loops)   45 deg min     50.8 deg     ff_cold   extracted amp
+Amplifier DC loop gain                60 dB min      66.2 dB      ff_hot    extracted amp
+Amplifier open-loop HD3               -56 dBc        -64.6 dBc    ss_hot    extracted amp
+Model passband error, 1 to 40 MHz     0.3 dB         @MODELPB@
 THD of the resistor-only deck         -100 dBc       -183.5 dBc   tt        resistors only
 ===================================== ============== ============ ========= =================
 
-The buffer output impedance at 100 MHz is the one row not met. It is a
-budget of the plan that serves the gain, bandwidth and THD rows, which are
-met at every corner, and it stays on the pending list with three recorded
-attempts (design notes, Sections 2.5 and 2.8).
+Two rows are not met, and both are budgets of the plan. The buffer output
+impedance at 100 MHz serves the gain, bandwidth and THD rows, and the least
+abs(1 + T) serves the passband rows, all of which are met at every corner.
+Both stay on the pending list with their best figures and recorded attempts
+(design notes, Sections 2.5 and 2.13).
 
-The model testbench prints, beside its row, the model's own figures at each
+The model testbench prints, beside its rows, the model's own figures at each
 corner. The table gives the worst of each over the five corners, from the
 same run.
 
-=========================================== ============ =======
-Model figure                                Worst        Corner
-=========================================== ============ =======
-Gain error at 1 MHz, every code             0.030 dB     ss_cold
-Lowest -3 dB bandwidth                      125.9 MHz    ss_hot
-Magnitude against transistors, 1 to 40 MHz  1.78 dB      ss_cold
-Input noise, 1 to 12 MHz, 18 dB             14.5 nV/rtHz ss_hot
-Wake-up                                     292.5 ns     ss_cold
-=========================================== ============ =======
-
-The model testbench's own transistor runs differ from the rows' testbenches
-in two ways. Its wake-up transient holds en low for 1 us from a power-down
-operating point, where the wakeup testbench holds it for 10 us with the tone
-applied, and at ss_cold the transistors then took 292.5 ns against 189 ns
-(the model follows the transistors there by its fit). Its noise average over
-1 to 12 MHz is taken on log-spaced points, so it reads up to 0.5 nV/rtHz
-above the noise row's linear average at the same corner.
+@MODELTABLE@
 
 7. Typical curves
 =================
@@ -219,10 +213,11 @@ that ``make records`` made (Section 8).
 
 .. image:: noise.png
 
-The response is not flat up to the -3 dB point. The differential loop crosses
-over near 80 MHz with only about 1.9 of loop gain at 30 MHz, so the gain droops
-below its 1 MHz value inside the passband and then peaks above 40 MHz, as the
-droop and peak rows of Section 6 give.
+Up to 40 MHz the response stays within the passband rows of Section 6. The
+differential loop crosses over near 55 MHz at tt with its pole pair damped,
+so the gain rolls off without a peak above the passband, and the droop at
+40 MHz is largest at ss_hot with 1 pF per output, where the crossover is
+lowest.
 
 8. Model records
 ================
