@@ -122,7 +122,7 @@ time, every wake-up meets the wake-up limit.
 The figures below are the worst of the five sign-off corners (tt at 3.3 V and
 27 C, ss at 3.0 V and -40 C or 85 C, ff at 3.6 V and -40 C or 85 C), from the
 release attempt ``signoff run signoff/rumba_gain.toml --release`` of
-2026-12-24 on commit @COMMIT@ (Section 14). The source column names the
+2026-12-24 on commit b571fa9 (Section 14). The source column names the
 netlist that each figure comes from. "Extracted core" means the whole macro
 with curamp, cmfb and srn extracted from their drawn layouts (capacitance
 only; srn through the reduced netlist that the design notes, Section 2.10,
@@ -148,8 +148,8 @@ Wake-up to 1 % and 10 mV              1000 ns        343 ns       ss_cold   extr
 Active power                          30 mW          25.1 mW      tt only   extracted core
 Power-down current                    2 uA           0.019 uA     ff_hot    extracted core
 Start-up from a supply ramp           0.99 to 1.01   1.00         all       extracted core
-Phase margin, every loop              45 deg min     @PMALL@
-Model bandwidth error, worst code     10 %           @MODELBW@
+Phase margin, every loop              45 deg min     49.8 deg     ff_cold   extracted core
+Model bandwidth error, worst code     10 %           7.0 %        ss_cold   model
 ===================================== ============== ============ ========= ==============
 
 The stretch rows are printed and gate nothing. THD at 0 dB misses the
@@ -166,9 +166,9 @@ Parameter                             Limit          Worst        Corner    Sour
 ===================================== ============== ============ ========= =================
 Passband peak, 1 and 2 pF             0.5 dB         0.39 dB      ff_hot    extracted core
 Passband droop to 40 MHz, 1 and 2 pF  1.0 dB         0.86 dB      ss_hot    extracted core
-Gain margin, differential loop        10 dB min      @GM@
-Least abs(1 + T), differential loop   0.7 min        @OMT@
-Closed-loop excess over the loop      0.3 dB         @CLX@
+Gain margin, differential loop        10 dB min      11.8 dB      ff_cold   extracted core
+Least abs(1 + T), differential loop   0.7 min        0.635        ff_hot    extracted (unmet)
+Closed-loop excess over the loop      0.3 dB         0.13 dB      ss_hot    extracted core
 Power-down current, pins held         2 uA           0.020 uA     ff_hot    extracted core
 Output release from each rail         20 mV          0.95 mV      ff_hot    extracted core
 Buffer output impedance, 1 MHz        2 ohm          1.36 ohm     ss_hot    schematic
@@ -182,7 +182,7 @@ Unit quantisation gain error          0.05 dB        0.017 dB     tt        extr
 Amplifier loop margins (four loops)   45 deg min     50.8 deg     ff_cold   extracted amp
 Amplifier DC loop gain                60 dB min      66.2 dB      ff_hot    extracted amp
 Amplifier open-loop HD3               -56 dBc        -64.6 dBc    ss_hot    extracted amp
-Model passband error, 1 to 40 MHz     0.3 dB         @MODELPB@
+Model passband error, 1 to 40 MHz     0.3 dB         0.13 dB      ss_hot    model
 THD of the resistor-only deck         -100 dBc       -183.5 dBc   tt        resistors only
 ===================================== ============== ============ ========= =================
 
@@ -196,7 +196,21 @@ The model testbench prints, beside its rows, the model's own figures at each
 corner. The table gives the worst of each over the five corners, from the
 same run.
 
-@MODELTABLE@
+=========================================== ============ =======
+Model figure                                Worst        Corner
+=========================================== ============ =======
+Gain error at 1 MHz, every code             0.032 dB     ss_cold
+Lowest -3 dB bandwidth                      85.1 MHz     ss_hot
+Group-delay error at 30 MHz                 0.17 ns      ss_hot
+Loop gain error at 40 MHz, codes 0 and 9    0.055 dB     ss_hot
+Input noise, 1 to 12 MHz, 18 dB             14.5 nV/rtHz ss_hot
+Wake-up from the power-down state, code 0   343.5 ns     ss_cold
+=========================================== ============ =======
+
+The model testbench's own transistor runs differ from the rows' testbenches
+in one way that shows here: its noise average over 1 to 12 MHz is taken on
+log-spaced points, so it reads up to 0.5 nV/rtHz above the noise row's linear
+average at the same corner.
 
 7. Typical curves
 =================
@@ -236,20 +250,24 @@ given against one tone.
 
 .. image:: im3.png
 
-At tt the products lie at -75.6 dBc at 2 MHz and -71.9 dBc at 40 MHz for
-0 dB, and at -95.2 and -72.9 dBc for 18 dB. At ss_hot they rise to -70.7 and
--65.6 dBc for 0 dB and -88.2 and -65.6 dBc for 18 dB. The products rise with
+At tt the products lie between -75.8 and -70.8 dBc from 2 to 40 MHz for
+0 dB, and between -94.4 and -73.3 dBc for 18 dB. At ss_hot they lie between
+-71.2 and -64.8 dBc for 0 dB and between -87.3 and -66.3 dBc for 18 dB. The products rise with
 frequency because the loop gain that suppresses the amplifier's own
 distortion falls, and at 18 dB, where the buffer and input arms see a small
-input, that is nearly all of them.
+input, that is nearly all of them. One transistor two-tone run on the
+extracted core at tt, code 0, with tones at 20 and 21 MHz (make im3-anchor,
+benches/im3_anchor.sp) gave -72.00 dBc where the model gives -73.85 dBc, so
+the model reads 1.85 dB low there. The difference is written in the record's
+header.
 
 A single tone at 2 Vpp differential output is swept from 1 to 20 MHz.
 
 .. image:: thd.png
 
-At 5 MHz the model gives -72.6 dBc (0 dB) and -81.2 dBc (18 dB) at tt, and
--67.5 and -74.1 dBc at ss_hot, where the THD rows give -66.8 and -74.8 dBc
-on the transistors. At 20 MHz it gives -60.5 and -60.0 dBc at ss_hot. The
+At 5 MHz the model gives -72.3 dBc (0 dB) and -80.4 dBc (18 dB) at tt, and
+-67.1 and -73.3 dBc at ss_hot, where the THD rows give -66.6 and -74.3 dBc
+on the transistors. At 20 MHz it gives -60.0 and -60.9 dBc at ss_hot. The
 specification sets THD at 5 MHz only.
 
 In the burst record en is high for 1.6 us of every 3.2 us, and the code
@@ -260,11 +278,15 @@ judges it (1 % amplitude, 10 mV common mode, 1 us limit).
 
 .. image:: burst.png
 
-Every one of the twelve wake-ups (six bursts at each corner) meets the limit:
-147.0 ns at tt and 177.5 ns at ss_hot at every code, the common mode setting
-the time. The model's wake-up does not depend on the code (Section 11). The
-mean supply power over the record is 12.6 mW at tt and 10.8 mW at ss_hot,
-half of the active power at 50 % duty.
+Every one of the twelve wake-ups (six bursts at each corner) meets the limit.
+The first, from the power-down operating point, takes 159 ns at tt and
+185.5 ns at ss_hot, the common mode setting the time. In the later bursts the
+floating outputs have hardly moved during the 1.6 us off time, and the signal
+sets the time: 92.5 ns at tt and 96 ns at ss_hot. The model's wake-up does
+not depend on the code (Section 11), and how far the circuit's outputs drift
+in a short power-down was not simulated. The mean supply power over the
+record is 12.6 mW at tt and 10.8 mW at ss_hot, half of the active power at
+50 % duty.
 
 9. Layout
 =========
@@ -312,28 +334,34 @@ are given below.
 Quantity                    Model
 =========================== ==========================================================================
 Gain                        G = arm0 + sum of arm1..arm9 whose pin is high
-Closed-loop poles           w0^2 = (2 pi f0)^2 (ydiv + 2)/(ydiv + 1 + G), Q = q0 + q1 (G - 1)
-Loop                        integrator at w0 Q, second pole at w0/Q
+Loop gain                   T = 2 pi fu (ydiv + 2)/(ydiv + 1 + G) / (s (1 + s/(wp qp) + s^2/wp^2))
+Pole pair                   wp = 2 pi fp exp(kp (G - 1))
+Closed loop                 G T/(1 + T)
 Third-order terms           u = v - b3 v^3 at the input, vout = x - c3 x^3 inside the loop
 Noise                       input (white, flicker) and summing node (white, flicker)
-Common mode                 outputs about vocm, at vcm_off while off
+Common mode                 outputs about vocm while on, floating with fitted leakage while off
 Wake-up                     two first-order lags for the signal (tau_sig) and the common mode (tau_cm)
 Supply                      idd while en is high
 =========================== ==========================================================================
 
 The pins act through smooth thresholds at vdd/2, and the model has no events.
 The model testbench fits every parameter at its corner from transistor runs of
-the extracted core: the arms from the gain at 1 MHz of each code, the four
-pole parameters from the magnitude of all ten codes between 1 MHz and 1.3
-times each bandwidth, b3 and c3 from the 5 MHz third harmonic at codes 0 and
-9, the four noise parameters from .noise at codes 0 and 9, the lags and the
-off level from a wake-up transient at code 0, and idd from the operating
-point. It then runs the model through the same testbenches and prints the
-worst per-code bandwidth error as the model row. The model has two poles, so
-it has neither the passband droop nor the excess phase of the circuit, its
-wake-up does not depend on the code, and it drives its outputs to the off
-level in power-down where the macro's outputs float (design notes,
-Section 6).
+the extracted core: the arms from the gain at 1 MHz of each code, the loop
+gain from a loop run across the first Rf unit (the loop testbench's break)
+between 1 and 80 MHz at every code, b3 and c3 from the 5 MHz third harmonic
+at codes 0 and 9 with the fitted 1 + T at 15 MHz, the four noise parameters
+from .noise at codes 0 and 9, the lags from a wake-up transient at code 0
+from the power-down operating point, the output leakage from an AC run in
+power-down, and idd from the operating point. It then runs the model through
+the same testbenches and prints the worst per-code bandwidth error and the
+largest passband magnitude error from 1 to 40 MHz as the model rows.
+
+The closed loop has three poles per code, one more than the specification's
+description of the model. With T an integrator times one pole, fitted on the
+loop run, the bandwidth came out 26 % low at every code, and the two-pole
+forms that met the bandwidth did so only with T about 2 dB off the loop run
+at 5 MHz (design notes, Section 6.1). The model's wake-up does not depend on
+the code.
 
 12. Blocks
 ==========
@@ -359,8 +387,8 @@ follower (200 um by 0.5 um) at the same 0.6 mA, with its gate at the input
 common mode, so the summing node sits within a few millivolts of the buffer
 output. The local feedback device M3 absorbs the signal current, and its
 mirror drives the high-impedance node Z, which the second stage turns into the
-output voltage. Miller capacitors (0.54 pF) run from each output to its own Z
-node. The output common mode is trimmed through the PMOS loads, and the Z common
+output voltage. Miller capacitors (0.49 pF) run from each output to its own Z
+node through 1.86 kohm nulling resistors. The output common mode is trimmed through the PMOS loads, and the Z common
 mode through the Z sources, each of which the CMFB can turn fully off or drive
 well past its mirror current.
 
@@ -380,17 +408,21 @@ Testbench     What it measures
 ============= ===============================================================
 function      en rises, then codes 0 to 9 are stepped, gain at 1 MHz per code
 gain          gain at 1 MHz, every code, AC
-bw            -3 dB bandwidth, every code, and its spread
+bw            -3 dB bandwidth, every code, and its spread at 2 pF; passband
+              peak and droop at 1 pF and 2 pF
 thd_0db       THD at 5 MHz and 2 Vpp output, 0 dB code
 thd_18db      THD at 5 MHz and 2 Vpp output, 18 dB code
 thd_floor     THD of a resistor-only deck with the THD settings
 noise         input-referred noise, 1 to 12 MHz, 18 dB code, .noise
-wakeup        10 us of power-down with the tone applied, then en rises
+wakeup        en rises from the power-down operating point, codes 0 and 9
 power         active supply power, transient
 pdown         supply current 10 us after en falls, tone and vocm applied
 startup       supply current after a 1 us supply ramp from zero
-loop          every loop gain: differential (ten codes), output and Z common
-              mode, buffer (ten codes) and input stage (codes 0 and 9)
+loop          every loop gain: differential (ten codes at 2 pF, codes 0 and 9
+              at 1 pF) with its gain margin and least abs(1 + T), output and
+              Z common mode, buffer (ten codes) and input stage (codes 0 and
+              9); the closed loop beside the buffer response times
+              G T/(1 + T) at codes 0 and 9
 latch         both outputs released from each rail
 buffer        buffer output impedance, gain, trough margin, local loop
 switch_arm    HD3 of each arm at codes 0 and 9, gain quantisation
@@ -409,13 +441,14 @@ currents into both of its ends give the injections in Norton form.
 ================================
 
 The release attempt ``signoff run signoff/rumba_gain.toml --release`` on
-commit 780f555 ended with SIGNOFF FAIL, because a release allows nothing open.
-Its spec check passed 38 of 39 items and failed buffer_zout_hf (11.92 ohm at
-ss_hot against the plan's 10 ohm), and its faults check passed 2 of 3 and
+commit b571fa9 ended with SIGNOFF FAIL, because a release allows nothing open.
+Its spec check passed 43 of 45 items. It failed buffer_zout_hf (11.92 ohm at
+ss_hot against the plan's 10 ohm) and loop_distance (a least abs(1 + T) of
+0.635 at ff_hot against the plan's 0.7). Its faults check passed 2 of 3 and
 failed srn_r0_unit_count, whose runs gave no value because the reduced srn
-netlist does not match the patched schematic. Both are on the pending list
-with their reasons. The buffer row has three recorded attempts (design notes,
-Sections 2.5 and 2.8), but only the locked limits can mark a row out of reach,
-so it still stops a release. Every other row, the model row and the other two
-planted faults (code bus and bias resistor) passed at all five corners. The
-run took 26.5 minutes on 8 cores.
+netlist does not match the patched schematic. All three are on the pending
+list with their reasons, and both rows have recorded attempts (design notes,
+Sections 2.5 and 2.13), but only the locked limits can mark a row out of
+reach, so they still stop a release. Every other row, both model rows and
+the other two planted faults (code bus and bias resistor) passed at all five
+corners. The run took 26.7 minutes on 8 cores.

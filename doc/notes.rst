@@ -297,6 +297,14 @@ reads 291 ns at code 0 and 217 ns at code 9, limited by the output common mode
 (signoff sim of wakeup on commit 554a798, extracted core). Both are inside the
 1 us limit and the 300 ns stretch.
 
+After the recompensation of Section 2.13 the same testbench reads 343 ns at
+ss_cold, code 0, and 248.5 ns at most at the other corners (signoff run of
+commit 917ce83's circuit, extracted core). The output common mode settles
+last: it must climb from about 0 V to vocm, and the Z common-mode Miller
+capacitor grew from 0.22 to 0.25 pF to hold that loop's margin with the
+smaller nulling resistor. The wake-up row (1 us) is met with a wide margin,
+and the 300 ns stretch row, which gates nothing, is missed at ss_cold.
+
 2.13 Resonant pole pair above the differential crossover
 ---------------------------------------------------------
 
@@ -430,8 +438,10 @@ srn     187.8 x 75.4      1422            conductance ratio error, 0.017 dB
 
 The srn array is 4 rows of 73 rppd units inside a ring of dummies, with each
 arm mirrored about the centre column. The arm centroids sit within 0.31 of a
-unit pitch of the array centre (Rf). The summing-node strap carries 161 fF,
-most of it to the switch-node nets across the switches. In curamp the two sides
+unit pitch of the array centre (Rf). The summing-node strap carried 161 fF,
+most of it to the switch-node nets across the switches. With the shields of
+Section 2.11 the block grew to 187.8 um by 81.7 um and the strap to 193 fF,
+most of it now to vss (make reduced on commit c23b761). In curamp the two sides
 are mirrored about one axis, M1 and M2 are ABBA rows of two halves, and M3 and
 M4 share one common-centroid device row. In cmfb the sense resistors run side
 by side between dummies and the Z pair is common-centroid. The output CM pair
@@ -477,6 +487,8 @@ spread and up to 0.8 deg of loop margin either way, which is put down to the
 coupling between o and the input arms that it moves to ground (not tested
 apart), and 5 nA less power-down current, put down to the leakage of the dummy
 units that it leaves out. Every other row in the table agrees within 1 %.
+This comparison was made on the srn drawn before the shields, and it was not
+repeated on the shielded array.
 
 The cmfb ABBA rows (commit aa14a91) were drawn after that comparison. In the
 sign-off run on aa14a91 they lowered the output common-mode loop margin from
@@ -498,68 +510,86 @@ unit out with a Metal1 short, and the srn configuration's LVS must fail on it.
 
 The Verilog-A model (model/rumba_gain.va) takes the gain as the sum of the
 arms that are on, each arm's conductance over 1/Rf fitted from the gain at
-1 MHz of the code that adds it. The dynamics are one loop with two poles, an
-integrator at w0 Q and a second pole at w0/Q, so the closed loop has the
-natural frequency w0 and quality factor Q. The input network takes
-summing-node current from the amplifier, so w0 squared falls as
-(ydiv + 2)/(ydiv + 1 + G) with the total input conductance G, and Q moves
-linearly with G. A third-order term on the input side (buffer and input arms)
-and one at the amplifier output, inside the loop, give the distortion, and the
-loop gain suppresses the second as it does in the circuit. Input noise and
-summing-node noise (white and flicker each) are fitted from .noise at codes 0
-and 9, and the wake-up is two first-order lags each for the signal and the
-output common mode.
+1 MHz of the code that adds it. The loop gain is fitted from a transistor run
+of the differential loop at the same corner (benches/model_loop.sp, the same
+double injection across the first Rf unit as the loop testbench), from 1 to
+80 MHz at every code:
+
+    T = 2 pi fu (ydiv + 2)/(ydiv + 1 + G) / (s (1 + s/(wp qp) + s^2/wp^2))
+
+with wp = 2 pi fp exp(kp (G - 1)). The integrator follows the current division
+at S, where the input network takes summing-node current from the amplifier,
+and the closed loop is G T/(1 + T). A third-order term on the input side
+(buffer and input arms) and one at the amplifier output, inside the loop,
+give the distortion. The second is fitted with the fitted 1 + T at the third
+harmonic, so the loop suppresses it as it does in the circuit. Input noise
+and summing-node noise (white and flicker each) are fitted from .noise at
+codes 0 and 9, and the wake-up is two first-order lags each for the signal
+and the output common mode. In power-down the outputs float: each leaks to a
+rail through conductances fitted from an AC run at the power-down operating
+point, and the common-mode lags follow the floating output, so the wake-up
+starts from the output's own level.
+
+The closed loop has three poles per code, one more than the specification's
+model description. With T an integrator times one pole, fitted honestly on
+the loop run up to a little above its crossover, the passband error was
+0.20 dB but every code's bandwidth came out 26 % low (model testbench at tt
+on commit 262de48): the -3 dB point lies near twice the crossover, where the
+circuit's T falls more slowly than one pole allows. A feed-forward term in
+the closed loop left it at -26 %, and an integrator times two real poles
+gave -15 %. Two-pole forms that met the bandwidth did so only with T bent
+about 2 dB away from the loop run at 5 MHz, which is the fault that this form
+replaces, so the pole pair was kept.
 
 6.2 Fits that did not serve
 ---------------------------
 
-The first fits were tried by hand on the complex response of the extracted
-core at tt and the ten codes (one ac sweep of the model testbench's form, run
-on the working tree of commit 43aebc6 with signoff's tt header and netlists),
-and missed the -3 dB bandwidth by far more than the specification's 10 %.
-A loop of two poles and code-dependent current division, fitted from 1 MHz
-to 300 MHz, gave bandwidths 16 to 29 % low; a zero and a third pole in the
-loop moved them little. A separate two-pole closed loop for each code, fitted
-on magnitude and phase up to its own bandwidth, was 16 to 28 % low. The cause
-is excess phase: the circuit's response has a group delay near 2.6 ns in the
-passband (about -9.5 deg at 10 MHz at code 0) and a phase beyond -180 deg
-above 200 MHz, which two poles cannot follow, so a fit to the phase pulls the
-poles down. The loop gain that the closed loop implies is an integrator with
-a zero near 50 MHz and poles above 150 MHz, which is the droop and peak that
-the open observations describe.
+The first model fitted two closed-loop poles to the magnitude of every code
+from 1 MHz to 1.3 times its bandwidth (release attempt on 780f555). Its
+bandwidths agreed within 3 %, but the loop gain that those poles imply was
+28.6, 19.1 and 10.2 dB at 5, 15 and 40 MHz at tt, where the loop testbench
+read 20.1, 10.8 and 3.6 dB. The model stayed flat at 30 MHz where the circuit
+drooped 0.86 dB, its passband differed from the transistors' by up to 1.78 dB
+from 1 to 40 MHz, and its cubic term was split with its own 1 + T, so the IM3
+and THD records followed the wrong loop.
 
-The fit now uses the magnitude alone, from 1 MHz to 1.3 times each code's
-bandwidth, with the four pole parameters shared by every code. On the same
-hand run it recovers every code's bandwidth within 3 %, up to 1.5 times each
-bandwidth within 7 %, and up to 1.7 times within 9 %, so the window was set
-at 1.3. The
-model then has no passband droop, and its magnitude differs from the
-transistors' by up to 1.5 dB between 1 and 40 MHz (model testbench at tt
-in the release attempt on 780f555, model_passband_error_db); it has none of the circuit's excess phase.
+On that circuit a fit of the loop run itself needed an integrator, a zero and
+lag pair and a pole pair, because the loop had a resonant pair near 166 MHz
+(Section 2.13), and a feed-forward term in the closed loop for the input
+reaching S outside the loop (Section 2.11). Both went with the circuit fixes,
+and the form of Section 6.1 was fitted on the recompensated core.
 
 6.3 Agreement
 -------------
 
 The model testbench fits at each corner from its own transistor runs (the
 extracted core, as every macro row) and runs the model through the same
-testbenches. The table gives three corners from the release attempt on
-commit 780f555 (the same figures as the signoff sim runs made while the
-model was built); the datasheet gives all five.
+testbenches. It prints the worst per-code bandwidth error (row
+model_bandwidth) and the largest passband magnitude error from 1 to 40 MHz
+over the ten codes (row model_passband). The table gives two corners from
+signoff sim runs of the model testbench on commit 9de7f45, which the records
+use; the datasheet gives all five from the release attempt.
 
-========= ============ ========== ========== =========== ============
-Corner    bw error     Lowest bw  Lowest bw  HD3, 0 dB   HD3, 18 dB
-          (worst code) model      circuit    model / ckt model / ckt
-========= ============ ========== ========== =========== ============
-tt        2.5 %        148.8 MHz  151.0 MHz  -72.6/-72.1 -81.2/-80.4
-ss_hot    2.1 %        125.9 MHz  128.4 MHz  -67.5/-66.9 -74.1/-74.8
-ff_cold   2.3 %        174.6 MHz  178.3 MHz  -77.1/-76.6 -85.0/-81.9
-========= ============ ========== ========== =========== ============
+================================ =============== ===============
+Figure                           tt              ss_hot
+================================ =============== ===============
+Bandwidth error, worst code      6.8 %           7.0 %
+Passband error, 1 to 40 MHz      0.10 dB         0.13 dB
+Group-delay error at 30 MHz      0.13 ns         0.17 ns
+Lowest bandwidth, model / ckt    103.1/107.2 MHz 85.1/87.2 MHz
+Loop gain at 15 MHz, model / ckt 11.57/11.57 dB  10.11/10.10 dB
+Loop gain at 40 MHz, model / ckt 2.97/2.96 dB    1.45/1.42 dB
+HD3 0 dB, model / ckt            -72.2/-71.9 dBc -67.1/-66.7 dBc
+HD3 18 dB, model / ckt           -80.4/-80.0 dBc -73.3/-74.4 dBc
+Wake-up, model / ckt             159/159 ns      185.5/185 ns
+================================ =============== ===============
 
 The model's wake-up follows the code-0 transistor run, and its lags do not
-depend on the code, although the design review found the circuit about 40 %
-slower to wake at code 9. In power-down the model drives its outputs to the
-fitted off level through its 1 ohm output resistance, where the circuit's
-outputs float near that level.
+depend on the code, although the wakeup testbench finds code 9 up to 34 %
+slower than code 0 (ss_hot and ff_cold) and code 0 the slower one at ss_cold. One transistor two-tone run on the extracted core
+(tt, code 0, tones at 20 and 21 MHz, make im3-anchor) gave -72.00 dBc where
+the model gives -73.85 dBc, so the model reads 1.85 dB low there. b3 and c3
+are fitted at 5 MHz alone.
 
 6.4 Tests that failed first
 ---------------------------
