@@ -12,7 +12,8 @@ Rumba-Gain design review
 The plan was reviewed before any circuit existed, against the specification
 and the plan alone. Each fault below was shown with a worked case, fixed in the
 plan, and is covered by a testbench or a row of the sign-off configuration.
-Later cases found in the plan are listed in Section 3 with the same columns.
+Later cases found in the plan are listed in Section 3, and the reviews of the
+landed design in Sections 4 and 5, with the same columns.
 No limit of the specification was eased. The figures in the failing cases are
 hand computations on the plan, not simulation results. The runs that cover
 each case are named in the last column.
@@ -266,10 +267,12 @@ was eased. The table gives each case with the fix and the run that covers it.
        own 1 + T, and in power-down it drove its outputs where the circuit's
        float.
      - serious for the model's users
-     - The loop gain is fitted from a transistor loop run at the same corner,
-       the closed loop built from it, the cubic term divided by the fitted
-       1 + T at the third harmonic, and the outputs float in power-down
-       (design notes, Section 6).
+     - The loop gain is fitted from a transistor loop run at the same corner
+       (an integrator times a damped pole pair, so three closed-loop poles),
+       the closed loop built as G T/(1 + T), the cubic term divided by the
+       fitted 1 + T at the third harmonic, and the outputs float in
+       power-down (design notes, Section 6). Passband error at most 0.13 dB
+       and bandwidth error at most 7.0 % at the five corners.
      - ``model`` testbench, row ``model_passband`` (passband magnitude error
        from 1 to 40 MHz) beside ``model_bandwidth``, every corner; one
        transistor two-tone run beside the IM3 record.
