@@ -354,15 +354,24 @@ def run_benches(dut, folder, benches=BENCHES):
     return logs
 
 
-def responses(folder):
+def per_code(folder, stem):
+    """One complex response a code from STEMk.txt, all on one frequency scale."""
     frequency, found = None, []
     for code in CODES:
-        scale, response = read_response(folder / f"ac{code}.txt")
+        scale, response = read_response(folder / f"{stem}{code}.txt")
         if frequency is not None and not np.array_equal(scale, frequency):
-            raise MeasureError("codes swept on different frequencies")
+            raise MeasureError(f"{stem} files of the codes swept on different frequencies")
         frequency = scale
         found.append(response)
     return frequency, found
+
+
+def responses(folder):
+    return per_code(folder, "ac")
+
+
+def loops(folder):
+    return per_code(folder, "loop")
 
 
 def tone_records(folder, gains):
@@ -387,17 +396,6 @@ def wake_record(folder):
         raise MeasureError("wake.txt: no samples before the enable edge")
     found["vcm_off"] = float(np.mean((values[before, 1] + values[before, 2]) / 2))
     return found
-
-
-def loops(folder):
-    frequency, found = None, []
-    for code in CODES:
-        scale, loop = read_response(folder / f"loop{code}.txt")
-        if frequency is not None and not np.array_equal(scale, frequency):
-            raise MeasureError("loop gains swept on different frequencies")
-        frequency = scale
-        found.append(loop)
-    return frequency, found
 
 
 def fit_leak(path, vcm_off, vdd):
