@@ -20,9 +20,12 @@ define gft(tv, ti) (tv*ti - 1)/(tv + ti + 2)
 define yel(zdd, zgd, zdg, zgg) zgd / (zdd * zgg - zdg * zgd)
 define tser(zdd, zgd, zdg, zgg) gft((zdd - zdg) / (zdg - zdd + 1 / yel(zdd, zgd, zdg, zgg)), (1 - yel(zdd, zgd, zdg, zgg) * (zdd - zgd)) / (yel(zdd, zgd, zdg, zgg) * (zdd - zgd)))
 
+* Each code's plots are destroyed once its loop gain is written, because the
+* AC sweeps of the extracted core would otherwise hold gigabytes by code 9.
 foreach k 0 1 2 3 4 5 6 7 8 9
   alterparam code=$k
   reset
+  destroy all
 
   * output end
   alter @idp[acmag] = 1
