@@ -111,6 +111,28 @@ vrg  rg2 0   0.75
 ils  rg1 0   0
 irg  0   rg1 dc 0 ac 0
 
+* ------------------------------------------------------------------------------
+* Device copies
+* ------------------------------------------------------------------------------
+* The level shift current and the follower saturation margins are read from
+* kit devices of the same size, each terminal held by a VCVS at the voltage of
+* the original's, because the devices of an extracted inbuf are renumbered.
+* Like xrg and xcb, the copies draw no mismatch of their own.
+elpd lpd 0 x1.shunt_p 0 1
+elpg lpg 0 x1.vbp     0 1
+elps lps 0 vdd        0 1
+xlp  lpd lpg lps lps sg13_hv_pmos w=2u l=0.5u ng=1
+
+efpd fpd 0 x1.drain_p 0 1
+efpg fpg 0 inp        0 1
+efps fps 0 ap         0 1
+xfp  fpd fpg fps fps sg13_hv_pmos w=200u l=0.5u ng=20
+
+efnd fnd 0 x1.drain_n 0 1
+efng fng 0 inn        0 1
+efns fns 0 an         0 1
+xfn  fnd fng fns fns sg13_hv_pmos w=200u l=0.5u ng=20
+
 .control
 set num_threads=1
 
@@ -118,16 +140,16 @@ set num_threads=1
 op
 let vap_dc = v(ap)
 let vshunt = v(x1.shunt_p)
-let ishift = @n.x1.xmlp.nsg13_hv_pmos[ids]
+let ishift = @n.xlp.nsg13_hv_pmos[ids]
 alter vrg dc = $&vshunt
 alter ils dc = $&ishift
 print vap_dc
 
 * supply current and trough margin, 0 dB load, 0.4 to 1.4 V at the inputs
-save v(ap) v(an) i(vdd) @n.x1.xmfp.nsg13_hv_pmos[vds] @n.x1.xmfp.nsg13_hv_pmos[vdss] @n.x1.xmfn.nsg13_hv_pmos[vds] @n.x1.xmfn.nsg13_hv_pmos[vdss]
+save v(ap) v(an) i(vdd) @n.xfp.nsg13_hv_pmos[vds] @n.xfp.nsg13_hv_pmos[vdss] @n.xfn.nsg13_hv_pmos[vds] @n.xfn.nsg13_hv_pmos[vdss]
 tran 1n 1.4u 0 1n
-let margin_p = @n.x1.xmfp.nsg13_hv_pmos[vds] - @n.x1.xmfp.nsg13_hv_pmos[vdss]
-let margin_n = @n.x1.xmfn.nsg13_hv_pmos[vds] - @n.x1.xmfn.nsg13_hv_pmos[vdss]
+let margin_p = @n.xfp.nsg13_hv_pmos[vds] - @n.xfp.nsg13_hv_pmos[vdss]
+let margin_n = @n.xfn.nsg13_hv_pmos[vds] - @n.xfn.nsg13_hv_pmos[vdss]
 meas tran trough_p min margin_p from=0.6u to=1.4u
 meas tran trough_n min margin_n from=0.6u to=1.4u
 meas tran idd_avg avg i(vdd) from=0.6u to=1.4u

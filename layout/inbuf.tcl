@@ -67,25 +67,43 @@ set pieces {
 # group is centred on the axis, ABBA across it, and -NAME is a dummy of
 # NAME's size tied to its rail.
 set rows {
-    trim      {MOFFSP MOFFTP MSWP MENN MOFFB}
+    trim      {MOFFTP MSWP MENN MOFFB}
               {-MDOPa MDOPa MDONa MDONb MDOPb -MDOPb}
-              {MOFFC MIBC MBC MSWN MOFFTN MOFFSN}
+              {MOFFC MIBC MBC MSWN MOFFTN}
     sinka     {} {-MIBa MIBa MKPa MKNa MKNb MKPb MIBb -MIBb} {}
     sinkb     {} {-MNBa MNBa MKPc MKNc MKNd MKPd MNBb -MNBb} {}
-    shunt     {} {-MCPa MCPa MSPa MSNa MCNa MCNb MSNb MSPb MCPb -MCPb} {}
+    shunt     {MOFFSP} {-MCPa MCPa MSPa MSNa MCNa MCNb MSNb MSPb MCPb -MCPb} {MOFFSN}
     follower  {} {-MFPa MFPa MFNa MFNb MFPb -MFPb} {}
     source    {MLP MOFFP MPB} {-MPPa MPPa MPNa MPNb MPPb -MPPb} {MPC MENP MHLD MLN}
 }
 
-# Passives, p side: width and length in um. The n side is mirrored.
+# Passives: width and length in um
 set passives {
-    RCM   rppd  0.5   57
-    RC    rppd  0.5   60
-    RG    rppd  0.5   12
-    RS    rppd  2     1.25
-    CS    cmim  51.6  51.6
-    CL    cmim  31.6  31.6
-    CVB   cmim  51.6  51.6
+    RCMP  rppd  0.5   57
+    RCMN  rppd  0.5   57
+    RCP   rppd  0.5   60
+    RCN   rppd  0.5   60
+    RGP   rppd  0.5   12
+    RGN   rppd  0.5   12
+    RSP   rppd  2     1.25
+    RSN   rppd  2     1.25
+    CSP   cmim  51.6  51.6
+    CSN   cmim  51.6  51.6
+    CLP   cmim  31.6  31.6
+    CLN   cmim  31.6  31.6
+    CVBP  cmim  51.6  51.6
+    CVBC  cmim  51.6  51.6
+}
+
+# Straps across each row from the bottom. A drain strap never runs beside
+# its own output, to keep the output off the loop node.
+set straps {
+    trim      {trim_p sink_p sink_n trim_n}
+    sinka     {sink_p ref_tail sink_n}
+    sinkb     {sink_p vbp sink_n}
+    shunt     {ap sink_p drain_p drain_n sink_n an}
+    follower  {drain_p an ap drain_n}
+    source    {ap an}
 }
 
 # vertical lines: p-side lane from the core outwards, n side mirrored, and
@@ -103,7 +121,6 @@ set axis {
 
 set pitch(track) 0.8
 set pitch(lane)  1.2
-set strap        1.3
 set wide         5.0
 
 # ==============================================================================
@@ -125,11 +142,8 @@ set space [dict create m2 0.22 m3 0.22 m4 0.22 m5 0.7]
 
 proc conflict {layer net x1 y1 x2 y2 {strict 0}} {
     global claims space
-    set x1 [expr {min($x1,$x2)}]
-    set x2 [expr {max($x1,$x2)}]
-    set lo [expr {min($y1,$y2)}]
-    set y2 [expr {max($y1,$y2)}]
-    set y1 $lo
+    lassign [list [expr {min($x1,$x2)}] [expr {max($x1,$x2)}]] x1 x2
+    lassign [list [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]] y1 y2
     set narrow [expr {min($x2 - $x1, $y2 - $y1)}]
     if {[dict exists $claims $layer]} {
         foreach item [dict get $claims $layer] {
@@ -263,7 +277,7 @@ proc cap {name x y bottom} {
     claim m5 $bottom [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     box values [f [expr {$x - $half}]] [f [expr {$y - $half}]] [f [expr {$x - $half}]] [f [expr {$y - $half}]]
     magic::gencell sg13g2::cap_cmim $name w $w l $l wmax 60 lmax 60
-    dict set dev $name [dict create x $x y $y half $half plate [expr {$w / 2.0}]]
+    dict set dev $name [dict create x $x y $y]
 }
 
 # ==============================================================================
@@ -280,13 +294,7 @@ foreach {name type w l nf gate bulk nets} $pieces {
 
 set passive [dict create]
 foreach {name type w l} $passives {
-    foreach side {P N} {
-        if {$name eq "CVB"} {
-            dict set passive CVB[expr {$side eq "P" ? "P" : "C"}] [list $type $w $l]
-        } else {
-            dict set passive $name$side [list $type $w $l]
-        }
-    }
+    dict set passive $name [list $type $w $l]
 }
 
 # lane nets by role
@@ -344,7 +352,6 @@ foreach {row left centre right} $rows {
         set x [expr {$x + 2 * [get $name halfw]}]
         set previous $name
     }
-    set span($row) [list [expr {-$total / 2.0}] [expr {$total / 2.0}]]
 
     set x [expr {-$total / 2.0 - 1.5}]
     foreach name [lreverse $left] {
@@ -359,7 +366,6 @@ foreach {row left centre right} $rows {
     set members($row) [concat $left $names $right]
     set matched($row) $names
     lappend order $row
-    foreach name $members($row) { dict set dev $name row $row }
 }
 
 set core 0.0
@@ -390,7 +396,7 @@ proc dummy {name} { global dev; return [dict exists $dev $name dummy] }
 foreach row $order {
     set gates [dict create]
     set drops [dict create]
-    set straps [list]
+    set found [list]
     foreach name $members($row) {
         if {[dummy $name]} continue
         set g [get $name gate]
@@ -399,14 +405,16 @@ foreach row $order {
             set net [netof $name $k]
             if {[small $name]} {
                 if {$net ne [get $name bulk]} { dict lappend drops $net [col $name $k] }
-            } elseif {($net ne [get $name bulk] || $net ni {vss vdd}) && $net ni $straps} {
-                lappend straps $net
+            } elseif {($net ne [get $name bulk] || $net ni {vss vdd}) && $net ni $found} {
+                lappend found $net
             }
         }
     }
     set track(above,$row) $gates
     set track(below,$row) $drops
-    set straplist($row) $straps
+    if {[lsort $found] ne [lsort [dict get $straps $row]]} {
+        error "$row: straps [dict get $straps $row], expected $found"
+    }
 }
 
 # the bias capacitors hang on the ends of these tracks
@@ -448,12 +456,11 @@ foreach row $order {
     }
 }
 
-set y 6.0
 set top ""
 set previous ""
 foreach row $order {
-    set height 0.0
-    foreach name $members($row) { set height [expr {max($height, 2 * [get $name halfh])}] }
+    set tall 0.0
+    foreach name $members($row) { set tall [expr {max($tall, 2 * [get $name halfh])}] }
     set first [expr {$previous eq "" ? 6.0 : $top + 0.9}]
     set gates [expr {$previous eq "" ? 0 : $count(above,$previous)}]
     if {$previous ne ""} {
@@ -472,7 +479,7 @@ foreach row $order {
         set foot [expr {max($foot, $top + $extra)}]
     }
     set base($row) $foot
-    set top [expr {$foot + $height}]
+    set top [expr {$foot + $tall}]
     set ptype $type
     set previous $row
 }
@@ -597,14 +604,14 @@ proc arrive {net x y} {
 }
 
 foreach row $order {
-    set nets $straplist($row)
+    set nets [dict get $straps $row]
     set n [llength $nets]
-    if {$n == 0} continue
     set name [lindex $matched($row) 1]
     set gy [get $name gy]
+    set pitch(strap) [expr {min(2.3, (2 * [strip $name] - 0.9) / ($n - 1))}]
     set index 0
     foreach net $nets {
-        set y [expr {$gy + ($index - ($n - 1) / 2.0) * $strap}]
+        set y [expr {$gy + ($index - ($n - 1) / 2.0) * $pitch(strap)}]
         set xs {}
         foreach name $members($row) {
             if {[small $name] || [dummy $name]} continue
@@ -618,7 +625,6 @@ foreach row $order {
         set xr [dict get $riser $net]
         hw m3 $net $y [tcl::mathfunc::min $xr {*}$xs] [tcl::mathfunc::max $xr {*}$xs] 0.6
         arrive $net $xr $y
-        set ystrap($row,$net) $y
         incr index
     }
 }
@@ -770,9 +776,9 @@ cap CVBC $xcap $ycv vss
 wire m5 vdd [expr {-$xcap - 10.0}] [expr {$ycv + 26.0}] [expr {-$xcap + 10.0}] [expr {$height - $wide + 0.5}]
 wire m5 vss [expr {$xcap + 27.4}] [expr {$wide - 0.5}] [expr {$xcap + 29.4}] [expr {$ycv + 26.4}]
 wire m5 vss [expr {$xcap + 26.0}] [expr {$ycv - 10.0}] [expr {$xcap + 29.4}] [expr {$ycv + 10.0}]
-foreach {name net side row s} {CVBP vbp above source -1  CVBC vbc below source 1} {
+foreach {net side s} {vbp above -1  vbc below 1} {
     set xi [expr {$s * ($xcap - 27.6)}]
-    set yt $ytrack($side,$row,$net)
+    set yt $ytrack($side,source,$net)
     set yi [expr {min(max($yt, $ycv - 24.0), $ycv + 24.0)}]
     topvia $net $xi $yi
     via $net $xi $yi 4 5
