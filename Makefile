@@ -7,6 +7,7 @@ CELLS   := inbuf srn curamp cmfb bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN   := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+BLOCKS  := $(filter-out rumba_gain,$(DRAWN))
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON  ?= python3
@@ -22,7 +23,12 @@ all: netlists layout model
 
 ci: test
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/lvs/rumba_gain.spice
+
+# the macro's schematic hierarchy in one file, for the macro's own LVS
+build/lvs/rumba_gain.spice: spice/rumba_gain.spice $(NETLISTS)
+	@mkdir -p build/lvs
+	cat $(NETLISTS) spice/rumba_gain.spice > $@
 
 # xschem needs a ~/.xschem, and comments out the top .subckt without top_is_subckt
 build/netlist/%.spice: cells/%.sch
@@ -40,14 +46,24 @@ build/layout/%.mag: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null
 	@test -s $@
 
-# The macro simulates srn from a reduced copy of Magic's extraction (dummies
-# left out, fingers merged, coupling under 1 fF to ground): see rumba/reduce.py
-reduced: build/reduced/srn.spice
+# the macro places the drawn blocks, and its script writes the LEF beside it
+build/layout/rumba_gain.mag: $(CELLS:%=build/layout/%.mag)
+
+# The rows simulate reduced copies of Magic's extraction (dummies left out,
+# fingers merged, coupling under 1 fF to ground): the whole macro, srn alone
+# for its own testbench, and the macro's core with the common-mode loops cut
+# for the loop testbench. See rumba/reduce.py.
+reduced: build/reduced/srn.spice build/reduced/rumba_gain.spice
 
 build/reduced/srn.spice: build/netlist/srn.spice build/layout/srn.mag rumba/reduce.py
 	@mkdir -p build/reduced
 	signoff extract signoff/srn.toml srn
 	$(PYTHON) -m rumba.reduce build/extracted/srn.spice $@
+
+build/reduced/rumba_gain.spice: build/lvs/rumba_gain.spice build/layout/rumba_gain.mag rumba/reduce.py
+	@mkdir -p build/reduced
+	signoff extract signoff/macro.toml rumba_gain
+	$(PYTHON) -m rumba.reduce build/extracted/rumba_gain.spice $@ --core build/reduced/rumba_gain_core.spice
 
 # Verilog-A model, compiled for ngspice
 model: build/model/rumba_gain.osdi
@@ -59,7 +75,8 @@ build/model/rumba_gain.osdi: model/rumba_gain.va
 
 # doc/layout_CELL.png from the GDS that signoff extract writes
 layout-plots: netlists layout
-	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	for cell in $(BLOCKS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	signoff extract signoff/macro.toml rumba_gain
 	klayout -zz -r doc/layout_png.py -rd cells=$(subst $(space),$(comma),$(DRAWN))
 
 # Python packages of the measurement code and its tests
@@ -73,11 +90,18 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# rumba_gain.toml, the long one, runs beside the drawn blocks' and the macro's
+# configurations, whose DRC runs on one thread
 signoff: setup netlists layout reduced model
 	@echo "open items (signoff/pending):"; cat signoff/pending
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@status=0; \
+	signoff run signoff/rumba_gain.toml > build/logs/rumba_gain.log 2>&1 & models=$$!; \
+	for config in $(filter-out signoff/rumba_gain.toml,$(CONFIGS)); do \
 	  signoff run $$config || status=1; \
 	done; \
+	wait $$models || status=1; \
+	cat build/logs/rumba_gain.log; \
 	for config in $(CONFIGS); do \
 	  table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
 	  test -f $$table && cat $$table || { echo "no table from $$config"; status=1; }; \

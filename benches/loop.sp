@@ -1,8 +1,10 @@
 * loop.sp   Rumba-Gain loop gains of every feedback loop
 * ------------------------------------------------------------------------------
 * Every loop gain comes from one voltage and one current injection at a break
-* (Middlebrook's method). The common-mode loops break at vco and vcz, which the
-* core brings out at both ends. The other loops break at a series element: unit
+* (Middlebrook's method). The common-mode loops break at vco and vcz. The core
+* is the reduced extraction of the whole drawn macro with those two nets cut
+* between cmfb and the curamp gates, written by make reduced from the same
+* extraction as the macro's own netlist. The other loops break at a series element: unit
 * currents into both of its ends give the two-node impedance matrix, from which
 * the element follows because it is the only path between its ends, and the
 * pair of currents is the Norton form of the series break. The differential
@@ -16,8 +18,13 @@
 * outside the loop. The buffer's response is divided out because it is in
 * series ahead of the network, and its peaking shows in the bw testbench. The
 * excess from the inputs with the buffer left in is printed too.
+*
+* A margin over 180 deg means that the phase started a turn away, or that the
+* broken loop has a right-half-plane pole, as a break on the wrong side of the
+* common-mode Miller capacitors once gave. Neither is a margin, so it is
+* printed as 0.
 
-.include ../spice/rumba_gain.spice
+.include ../build/reduced/rumba_gain_core.spice
 .include code.inc
 
 vdd     vdd  0 {vdd}
@@ -43,17 +50,17 @@ ibrz    0       vcz_cmfb dc 0 ac 0
 
 * differential loop, across the first Rf unit of each side
 idp     0 outn                 dc 0 ac 0
-igp     0 xdut.xsrnp.rf[1]     dc 0 ac 0
+igp     0 xdut.xsrnp_rf1     dc 0 ac 0
 idn     0 outp                 dc 0 ac 0
-ign     0 xdut.xsrnn.rf[1]     dc 0 ac 0
+ign     0 xdut.xsrnn_rf1     dc 0 ac 0
 
 * buffer loop, across the level shift of side p
-ibd     0 xdut.xbuf.drain_p    dc 0 ac 0
-ibg     0 xdut.xbuf.shunt_p    dc 0 ac 0
+ibd     0 xdut.xbuf_drain_p    dc 0 ac 0
+ibg     0 xdut.xbuf_shunt_p    dc 0 ac 0
 
 * input-stage loop, across the gate resistor of side p
-iid     0 xdut.xamp.xcur.xdp   dc 0 ac 0
-iig     0 xdut.xamp.xcur.xgp   dc 0 ac 0
+iid     0 xdut.xcur_xdp   dc 0 ac 0
+iig     0 xdut.xcur_xgp   dc 0 ac 0
 
 .control
 define gft(tv, ti) (tv*ti - 1)/(tv + ti + 2)
@@ -68,7 +75,7 @@ set fsweep = ( dec 20 1e4 5e9 )
 
 * Z common mode
 op
-let vzcm = (v(xdut.xamp.zp) + v(xdut.xamp.zn)) / 2
+let vzcm = (v(xdut.zp) + v(xdut.zn)) / 2
 echo "vzcm = $&vzcm"
 
 set pm_dm = 180
@@ -100,7 +107,7 @@ foreach load 2e-12 1e-12
     alter @idn[acphase] = 180
     ac $fsweep
     let zdd = (v(outn) - v(outp)) / 2
-    let zgd = (v("xdut.xsrnp.rf[1]") - v("xdut.xsrnn.rf[1]")) / 2
+    let zgd = (v(xdut.xsrnp_rf1) - v(xdut.xsrnn_rf1)) / 2
     set first = $curplot
     alter @idp[acmag] = 0
     alter @idn[acmag] = 0
@@ -111,7 +118,7 @@ foreach load 2e-12 1e-12
     alter @igp[acmag] = 0
     alter @ign[acmag] = 0
     let zdg = (v(outn) - v(outp)) / 2
-    let zgg = (v("xdut.xsrnp.rf[1]") - v("xdut.xsrnn.rf[1]")) / 2
+    let zgg = (v(xdut.xsrnp_rf1) - v(xdut.xsrnn_rf1)) / 2
     let t = tser({$first}.zdd, {$first}.zgd, zdg, zgg)
     set second = $curplot
     let tmag = mag(t)
@@ -120,6 +127,9 @@ foreach load 2e-12 1e-12
     meas ac fc_dm when tmag=1 fall=1
     meas ac ph_dm find tph when tmag=1 fall=1
     let pm = 180 + ph_dm
+    if pm > 180
+      let pm = 0
+    end
     echo "pm_dm{$k}{$tag}_deg = $&pm"
     if $load > 1.5e-12
       if pm < $pm_dm
@@ -193,21 +203,24 @@ foreach load 2e-12 1e-12
     if $load > 1.5e-12
       alter @ibd[acmag] = 1
       ac $fsweep
-      let zdd = v(xdut.xbuf.drain_p)
-      let zgd = v(xdut.xbuf.shunt_p)
+      let zdd = v(xdut.xbuf_drain_p)
+      let zgd = v(xdut.xbuf_shunt_p)
       set first = $curplot
       alter @ibd[acmag] = 0
       alter @ibg[acmag] = 1
       ac $fsweep
       alter @ibg[acmag] = 0
-      let zdg = v(xdut.xbuf.drain_p)
-      let zgg = v(xdut.xbuf.shunt_p)
+      let zdg = v(xdut.xbuf_drain_p)
+      let zgg = v(xdut.xbuf_shunt_p)
       let t = tser({$first}.zdd, {$first}.zgd, zdg, zgg)
       let tmag = mag(t)
       let tph = 180 / pi * cph(t)
       meas ac fc_buf when tmag=1 fall=1
       meas ac ph_buf find tph when tmag=1 fall=1
       let pm = 180 + ph_buf
+      if pm > 180
+        let pm = 0
+      end
       echo "pm_buffer{$k}_deg = $&pm"
       if pm < $pm_buf
         set pm_buf = "$&pm"
@@ -224,21 +237,24 @@ foreach k 0 9
   destroy all
   alter @iid[acmag] = 1
   ac $fsweep
-  let zdd = v(xdut.xamp.xcur.xdp)
-  let zgd = v(xdut.xamp.xcur.xgp)
+  let zdd = v(xdut.xcur_xdp)
+  let zgd = v(xdut.xcur_xgp)
   set first = $curplot
   alter @iid[acmag] = 0
   alter @iig[acmag] = 1
   ac $fsweep
   alter @iig[acmag] = 0
-  let zdg = v(xdut.xamp.xcur.xdp)
-  let zgg = v(xdut.xamp.xcur.xgp)
+  let zdg = v(xdut.xcur_xdp)
+  let zgg = v(xdut.xcur_xgp)
   let t = tser({$first}.zdd, {$first}.zgd, zdg, zgg)
   let tmag = mag(t)
   let tph = 180 / pi * cph(t)
   meas ac fc_in when tmag=1 fall=1
   meas ac ph_in find tph when tmag=1 fall=1
   let pm = 180 + ph_in
+  if pm > 180
+    let pm = 0
+  end
   echo "pm_input{$k}_deg = $&pm"
   if pm < $pm_in
     set pm_in = "$&pm"
@@ -265,6 +281,9 @@ let tph = 180 / pi * cph(t)
 meas ac fc_cm when tmag=1 fall=1
 meas ac ph_cm find tph when tmag=1 fall=1
 let pm_cm_deg = 180 + ph_cm
+if pm_cm_deg > 180
+  let pm_cm_deg = 0
+end
 echo "pm_cm_deg = $&pm_cm_deg"
 
 alter @vbrz[acmag] = 1
@@ -283,6 +302,9 @@ let tph = 180 / pi * cph(t)
 meas ac fc_zcm when tmag=1 fall=1
 meas ac ph_zcm find tph when tmag=1 fall=1
 let pm_zcm_deg = 180 + ph_zcm
+if pm_zcm_deg > 180
+  let pm_zcm_deg = 0
+end
 echo "pm_zcm_deg = $&pm_zcm_deg"
 
 echo "pm_dm_deg = $pm_dm"

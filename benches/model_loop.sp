@@ -9,9 +9,9 @@ vinn    sinn 0 dc 0.9 ac 0
 ven     en   0 {vdd}
 
 idp     0 outn                      dc 0 ac 0
-igp     0 xdut.xcore.xsrnp.rf[1]    dc 0 ac 0
+igp     0 xdut.xsrnp_rf1    dc 0 ac 0
 idn     0 outp                      dc 0 ac 0
-ign     0 xdut.xcore.xsrnn.rf[1]    dc 0 ac 0
+ign     0 xdut.xsrnn_rf1    dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -33,7 +33,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
   alter @idn[acphase] = 180
   ac dec 40 100k 2g
   let zdd = (v(outn) - v(outp)) / 2
-  let zgd = (v("xdut.xcore.xsrnp.rf[1]") - v("xdut.xcore.xsrnn.rf[1]")) / 2
+  let zgd = (v(xdut.xsrnp_rf1) - v(xdut.xsrnn_rf1)) / 2
   set first = $curplot
   alter @idp[acmag] = 0
   alter @idn[acmag] = 0
@@ -46,7 +46,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
   alter @igp[acmag] = 0
   alter @ign[acmag] = 0
   let zdg = (v(outn) - v(outp)) / 2
-  let zgg = (v("xdut.xcore.xsrnp.rf[1]") - v("xdut.xcore.xsrnn.rf[1]")) / 2
+  let zgg = (v(xdut.xsrnp_rf1) - v(xdut.xsrnn_rf1)) / 2
   let t = tser({$first}.zdd, {$first}.zgd, zdg, zgg)
   let re{$k} = real(t)
   let im{$k} = imag(t)

@@ -297,7 +297,7 @@ def transistor_dut(header=None, netlist=None):
     for path in (header, netlist):
         if not Path(path).is_file():
             raise MeasureError(f"{path}: no such file")
-    return f".include {header}\n.include {netlist}\n.include {ROOT / 'spice/rumba_gain.spice'}\n"
+    return f".include {header}\n.include {netlist}\n"
 
 
 def model_dut(params, vdd, temp):
