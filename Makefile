@@ -17,7 +17,7 @@ space   := $(empty) $(empty)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ci setup netlists layout reduced model layout-plots headroom crossings records im3 im3-anchor thd burst test pytest signoff clean
+.PHONY: all ci setup netlists layout reduced extracted model layout-plots headroom crossings records im3 im3-anchor thd burst test pytest signoff clean
 
 all: netlists layout model
 
@@ -108,14 +108,20 @@ signoff: setup netlists layout reduced model
 	done; exit $$status
 
 # Records outside CI: least saturation margin of every device over a 2 Vpp
-# cycle, and the block testbenches at the range crossings
-headroom: netlists
-	$(PYTHON) -m rumba.headroom
-
+# cycle, and the block testbenches at the range crossings. With EXTRACTED=1
+# both run on the drawn views: the reduced macro and each block's extraction.
 CROSSING_BENCHES := buffer switch_arm amp_loop amp_hd3 startup pdown_held latch
+VIEWS := $(if $(EXTRACTED),extracted,netlists)
+DRAWN_FLAG := $(if $(EXTRACTED),--extracted,)
 
-crossings: netlists
-	$(PYTHON) -m rumba.crossing $(CROSSING_BENCHES)
+extracted: netlists layout reduced
+	for cell in inbuf curamp cmfb bias; do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
+headroom: $(VIEWS)
+	$(PYTHON) -m rumba.headroom $(DRAWN_FLAG)
+
+crossings: $(VIEWS)
+	$(PYTHON) -m rumba.crossing $(DRAWN_FLAG) $(CROSSING_BENCHES)
 
 # Records on the fitted model, outside CI: two-tone IM3, THD against
 # frequency and duty-cycled bursts at tt and at ss_hot, the corner of the

@@ -48,18 +48,22 @@ current amplifier. Rf crosses from each output to the opposite summing node.
 3. Pins
 =======
 
-The pins are listed in the order of the rumba_gain subcircuit.
+The pins are listed in the order of the rumba_gain subcircuit, the symbol
+(cells/rumba_gain.sym), the Verilog stub (verilog/rumba_gain.v) and the LEF
+(lef/rumba_gain.lef). Each is a rectangle 1 um deep at the macro's edge.
+x is measured from the macro's axis of symmetry, the LEF origin.
 
-========== ========= ============================================================
-Pin        Direction Function
-========== ========= ============================================================
-inp, inn   in        signal input, common mode 0.9 V, 2 Vpp differential at 0 dB
-outp, outn out       output, common mode vocm, 2 Vpp differential, 2 pF per side
-vocm       in        output common-mode reference, vdd/2 from the ADC
-en         in        high: active, low: power-down (CMOS, vdd)
-g0 to g8   in        thermometer gain code (CMOS, vdd), g0 first
-vdd, vss   supply    3.0 to 3.6 V, ground
-========== ========= ============================================================
+========== ========= ====== =========== ================ ====================================================
+Pin        Direction Edge   Layer       x (um)           Function
+========== ========= ====== =========== ================ ====================================================
+inp, inn   in        top    Metal3      -88.2, 88.2      signal input, common mode 0.9 V, 2 Vpp differential
+outp, outn out       bottom TopMetal2   -28, 28          output, common mode vocm, 2 Vpp differential, 2 pF
+vocm       in        bottom Metal4      41.7             output common-mode reference, vdd/2 from the ADC
+en         in        bottom Metal3      -132             high: active, low: power-down (CMOS, vdd)
+g0 to g8   in        bottom Metal3      -150 to -134     thermometer gain code (CMOS, vdd), g0 first, 2 um pitch
+vdd        supply    both   TopMetal2   -232, 232        3.0 to 3.6 V, 6 um straps
+vss        supply    both   TopMetal2   -242, 242        ground, 6 um straps
+========== ========= ====== =========== ================ ====================================================
 
 4. Gain code
 ============
@@ -291,8 +295,27 @@ record is 12.6 mW at tt and 10.8 mW at ss_hot, half of the active power at
 9. Layout
 =========
 
-The drawn blocks are shown below (``doc/layout_png.py``, make layout-plots):
-curamp, cmfb and srn. srn is placed twice, once for each side.
+The macro is one drawn cell of 494 um by 453.9 um (0.224 mm2), built by
+layout/rumba_gain.tcl from the five drawn blocks (make layout). It is
+symmetric about a vertical axis. From the bottom edge up it holds the code
+bus band, cmfb and the bias generator, curamp, the two srn (the p side on
+the left, the n side mirrored on the right) and inbuf. Each summing node
+leaves the inner end of its srn strap on Metal5, over the strap itself, and
+drops to curamp in the gap between the two srn, so S stays short and equal on
+both sides and the code bus never runs beside it. The outputs drop to their
+pins on TopMetal2, and each Rf return crosses under curamp on TopMetal1 to
+the opposite side channel. The side channels also carry ap and an, the code
+bus and en, and the vdd and vss straps on TopMetal2, from which every block
+is fed on TopMetal1 or Metal5.
+
+.. image:: layout_rumba_gain.png
+
+The drawn blocks are shown below (doc/layout_png.py, make layout-plots):
+inbuf, bias, curamp, cmfb and srn. srn is placed twice, once for each side.
+
+.. image:: layout_inbuf.png
+
+.. image:: layout_bias.png
 
 .. image:: layout_curamp.png
 

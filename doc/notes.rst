@@ -357,6 +357,47 @@ its current gave 0.03 more for 2.6 mW and 0.2 dB more droop. A faster
 input-stage loop or cascode compensation into the Z cascode's source are the
 changes left. The row is on the pending list with its best figure.
 
+2.14 Top-level taps on curamp's foreign Metal4 lines
+----------------------------------------------------
+
+The first assembly of the macro failed LVS twice at curamp. The vcmi drop
+landed on the Metal4 line at x = 0 above curamp's vcmi gate bar, and the vco
+tap landed on the same column over the vco strap, but that line is curamp's
+vbp bias line, which runs up the axis over both. The match reported a merged
+vco and vbp net with one power-down PMOS lost from en and vdd, and a
+hierarchical Magic extraction of the macro showed the extra curamp port
+MSP/G tied to vco. vcmi now joins the Metal2 gate bar 5.5 um west of the axis
+and vco its Metal3 strap at x = 8 um, each where a scan of curamp's Metal4
+and Metal5 found the column free. The macro's LVS in signoff/macro.toml covers
+such a slip, and a planted fault (uncrossed Rf returns) checks that it fails.
+
+2.15 Loop break on the wrong side of the common-mode Miller capacitors
+----------------------------------------------------------------------
+
+The loop testbench breaks the common-mode loops at vco and vcz, which the
+flat extraction holds as one net each. The first cut of the loop core put
+every MOS gate on the curamp side and everything else, the Miller capacitors
+CMOP, CMON, CMZP and CMZN included, on the cmfb side. The broken Z loop then
+had a right-half-plane pole, its phase rose through +90 deg, and the row read
+447 deg, which the 45 deg limit passed. At curamp's own port those
+capacitors sit on the curamp side, so MIM terminals now go there too
+(rumba/reduce.py, open_loops), and the margins read 56.2 and 57.3 deg at tt
+against 56.4 and 56.8 deg on the hierarchy before the top level. The loop
+testbench now prints any margin over 180 deg as 0, because neither a phase a
+turn away nor an unstable broken loop gives a margin.
+
+2.16 First Newton pass on the flat macro
+----------------------------------------
+
+On the flat macro the first Newton pass of every operating point drives the
+rppd units past their vmax and ngspice logs tens of megabytes of warnings per
+run (22 MB for the gain testbench at tt) before gmin stepping converges. The
+option noopiter, which starts with gmin stepping, gave the same figures with
+a 3 kB log, but in a full sign-off run (commit 95e29b9) the power-down
+operating point of the model's wake-up run then failed at ff_hot, where the
+default sequence converges through true gmin stepping. The option was taken
+out again, and the logs stay large.
+
 3. Open observations
 ====================
 

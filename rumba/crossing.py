@@ -52,12 +52,32 @@ def header(point):
     ])
 
 
+# The drawn views, as make reduced and signoff extract write them: the whole
+# macro reduced, and each leaf block for the testbenches of one block
+EXTRACTED = ["build/reduced/rumba_gain.spice", "build/reduced/srn.spice", "build/extracted/inbuf.spice",
+             "build/extracted/curamp.spice", "build/extracted/cmfb.spice", "build/extracted/bias.spice"]
+
+
 def netlist_folder():
     return Path(os.environ.get("RUMBA_NETLISTS", ROOT / "build/netlist"))
 
 
+def extracted():
+    return os.environ.get("RUMBA_EXTRACTED") == "1"
+
+
 def cells():
-    """The leaf netlists, as make netlists writes them."""
+    """The leaf netlists, as make netlists writes them, or the drawn views.
+
+    The drawn views come first, so the testbenches' own copy of rumba_gain
+    (spice/rumba_gain.spice), which ngspice sees later, is ignored.
+    """
+    if extracted():
+        netlists = [ROOT / path for path in EXTRACTED]
+        missing = [str(path) for path in netlists if not path.is_file()]
+        if missing:
+            raise MeasureError(f"missing extracted views: {', '.join(missing)} (make extracted)")
+        return "".join(f".include {path}\n" for path in netlists)
     netlists = sorted(netlist_folder().glob("*.spice"))
     if not netlists:
         raise MeasureError("no netlists in build/netlist: run make netlists")
@@ -113,7 +133,10 @@ def main(argv=None):
     parser.add_argument("benches", nargs="+")
     parser.add_argument("--points", default=",".join(CROSSINGS))
     parser.add_argument("--out", default=str(ROOT / "build/crossing"))
+    parser.add_argument("--extracted", action="store_true", help="run on the drawn views (RUMBA_EXTRACTED=1)")
     args = parser.parse_args(argv)
+    if args.extracted:
+        os.environ["RUMBA_EXTRACTED"] = "1"
     status = 0
     for bench in args.benches:
         for point in args.points.split(","):

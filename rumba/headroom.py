@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -92,6 +93,27 @@ def measured(found):
     return kept
 
 
+# On the extracted macro a device is known by its nets. Switches and the
+# enable, power-down and start-up devices are skipped by the nets they touch.
+DRAWN_SKIP = re.compile(r"xsrn[pn]_\w*|en|\w*enb|\w*en_b|xbias_st")
+
+
+def drawn_devices(path):
+    """(path, kind, nets) of every MOS of the reduced macro netlist."""
+    found = []
+    for words in subcircuits([path]).get(TOP, []):
+        nets = [word for word in words[1:] if "=" not in word]
+        model = nets[-1].lower()
+        if model not in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            continue
+        terminals = nets[:4]
+        if len(set(terminals[:3])) == 1 or any(DRAWN_SKIP.fullmatch(net) for net in terminals[:3]):
+            continue
+        label = "/".join(terminals[:3])
+        found.append((f"xdut.{words[0].lower()}", model, label))
+    return found
+
+
 def margins(folder, found):
     _, values, names = read_wrdata(folder / "margin.txt")
     if values.shape[1] != len(found):
@@ -101,8 +123,11 @@ def margins(folder, found):
 
 def run(point, code, out):
     root = crossing.ROOT
-    netlists = sorted(crossing.netlist_folder().glob("*.spice")) + sorted((root / "spice").glob("*.spice"))
-    found = measured(devices(subcircuits(netlists), TOP, "xdut"))
+    if crossing.extracted():
+        found = drawn_devices(root / "build/reduced/rumba_gain.spice")
+    else:
+        netlists = sorted(crossing.netlist_folder().glob("*.spice")) + sorted((root / "spice").glob("*.spice"))
+        found = measured(devices(subcircuits(netlists), TOP, "xdut"))
     if not found:
         raise MeasureError("no devices found under rumba_gain")
     saves = " ".join(f"@n.{name}.n{model}[vsat]" for name, model, _ in found)
@@ -112,7 +137,11 @@ def run(point, code, out):
                               peak=0.5 / 10 ** (2 * code / 20), saves=saves))
     folder = out / f"{point}_code{code}"
     crossing.run(deck, folder)
-    return margins(folder, found)
+    table = margins(folder, found)
+    if crossing.extracted():
+        labels = {name: label for name, _, label in found}
+        table = {f"{name} ({labels[name]})": value for name, value in table.items()}
+    return table
 
 
 def main(argv=None):
@@ -121,7 +150,10 @@ def main(argv=None):
     parser.add_argument("--codes", default="0,9")
     parser.add_argument("--out", default=str(crossing.ROOT / "build/headroom"))
     parser.add_argument("--show", type=int, default=3)
+    parser.add_argument("--extracted", action="store_true", help="run on the reduced extraction of the drawn macro")
     args = parser.parse_args(argv)
+    if args.extracted:
+        os.environ["RUMBA_EXTRACTED"] = "1"
     status = 0
     for point in args.points.split(","):
         for code in (int(word) for word in args.codes.split(",")):
