@@ -17,7 +17,9 @@
 #   3. a coupling capacitor under the threshold (1 fF) between two nets that
 #      are not supplies is moved to ground: its value goes from each of its
 #      two nets to the ground net, as a sign-off extractor's coupling
-#      threshold does.
+#      threshold does. The whole macro keeps every coupling (threshold 0),
+#      because its many small ones from the switch nodes and the input lines
+#      add up to the input's path into S outside the loop.
 #
 # Every other line (the larger coupling capacitors, the grounded ones, the
 # resistors and the Rfloat lines) is kept as Magic wrote it.
