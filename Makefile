@@ -50,9 +50,9 @@ build/layout/%.mag: layout/%.tcl
 build/layout/rumba_gain.mag: $(CELLS:%=build/layout/%.mag)
 
 # The rows simulate reduced copies of Magic's extraction (dummies left out,
-# fingers merged): the whole macro with every coupling, srn alone for its own
-# testbench with coupling under 1 fF moved to ground, and the macro's core
-# with the common-mode loops cut for the loop testbench. See rumba/reduce.py.
+# fingers merged, coupling under 1 fF moved to ground): the whole macro and
+# srn alone for its own testbench. The loop testbench's core, the macro with
+# the common-mode loops cut, keeps every coupling. See rumba/reduce.py.
 reduced: build/reduced/srn.spice build/reduced/rumba_gain.spice
 
 build/reduced/srn.spice: build/netlist/srn.spice build/layout/srn.mag rumba/reduce.py
@@ -63,7 +63,7 @@ build/reduced/srn.spice: build/netlist/srn.spice build/layout/srn.mag rumba/redu
 build/reduced/rumba_gain.spice: build/lvs/rumba_gain.spice build/layout/rumba_gain.mag rumba/reduce.py
 	@mkdir -p build/reduced
 	signoff extract signoff/macro.toml rumba_gain
-	$(PYTHON) -m rumba.reduce build/extracted/rumba_gain.spice $@ --threshold 0 --core build/reduced/rumba_gain_core.spice
+	$(PYTHON) -m rumba.reduce build/extracted/rumba_gain.spice $@ --core build/reduced/rumba_gain_core.spice
 
 # Verilog-A model, compiled for ngspice
 model: build/model/rumba_gain.osdi

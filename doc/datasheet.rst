@@ -389,21 +389,25 @@ the code.
 12. Blocks
 ==========
 
-The macro is five leaf blocks, each an xschem schematic, joined by two
-hand-written SPICE levels (amp and rumba_gain). The table gives the supply
-current of each block at tt from the block testbenches of the release attempt
-on 780f555: the buffer testbench (inbuf and the bias generator that feeds it,
-both schematic) and the amp_loop testbench (curamp and cmfb, extracted).
+The macro is five leaf blocks, each an xschem schematic and a Magic Tcl
+layout, joined by the hand-written SPICE level rumba_gain, whose instance
+names are those of the drawn macro. Each block has its own sign-off
+configuration with DRC, LVS and one row on the extracted block, and the macro
+has one more with DRC, LVS, the LEF check and its gain row on Magic's full
+extraction. The sizes and the extracted wiring capacitance below come from
+those configurations in the run of make signoff on commit 2e904a9, where
+each ended SIGNOFF PASS.
 
-========== ================================================================ =================
-Block      Function                                                         Current
-========== ================================================================ =================
-inbuf      two PMOS super-source followers, input common-mode sense         3.3 mA with bias
-srn        one side's switched rppd network and Rf (two instances)          none
-curamp     common-gate input stage, Z branch, second stage                  4.5 mA with cmfb
-cmfb       output and Z common-mode loops                                   in curamp
-bias       constant-gm generator with start-up and power-down               in inbuf
-========== ================================================================ =================
+========== ================================================================ =============== ============
+Block      Function                                                         Size (um)       Wiring (fF)
+========== ================================================================ =============== ============
+inbuf      two PMOS super-source followers, input common-mode sense         319.2 x 157.4   1723
+srn        one side's switched rppd network and Rf (two instances)          187.8 x 81.7    1745
+curamp     common-gate input stage, Z branch, second stage                  138.2 x 120.7   1048
+cmfb       output and Z common-mode loops                                   113.9 x 36.2    246
+bias       constant-gm generator with start-up and power-down               151.0 x 33.0    245
+rumba_gain the whole macro, blocks and top-level wiring                     494.0 x 453.9   8338
+========== ================================================================ =============== ============
 
 The current amplifier's input device M1 is the same device as the buffer's
 follower (200 um by 0.5 um) at the same 0.6 mA, with its gate at the input
@@ -456,9 +460,11 @@ model         fits the Verilog-A model at the corner from transistor runs of
 ============= ===============================================================
 
 The loops are measured with one voltage and one current injection at a break.
-The common-mode loops break at vco and vcz, which the core brings out at both
-ends. The other loops break at a series element inside a block, where unit
-currents into both of its ends give the injections in Norton form.
+The common-mode loops break at vco and vcz, which the loop testbench's core
+(the macro's reduced extraction with those nets cut between cmfb and
+curamp's gates and Miller capacitors) brings out at both ends. The other
+loops break at a series element inside a block, where unit currents into
+both of its ends give the injections in Norton form.
 
 14. Open items and release state
 ================================

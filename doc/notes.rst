@@ -382,7 +382,8 @@ had a right-half-plane pole, its phase rose through +90 deg, and the row read
 447 deg, which the 45 deg limit passed. At curamp's own port those
 capacitors sit on the curamp side, so MIM terminals now go there too
 (rumba/reduce.py, open_loops), and the margins read 56.2 and 57.3 deg at tt
-against 56.4 and 56.8 deg on the hierarchy before the top level. The loop
+(signoff sim of loop on commit 95e29b9) against 56.4 and 56.8 deg on the
+block hierarchy before the top level was drawn (CI run on b10d905). The loop
 testbench now prints any margin over 180 deg as 0, because neither a phase a
 turn away nor an unstable broken loop gives a margin.
 
@@ -397,6 +398,21 @@ a 3 kB log, but in a full sign-off run (commit 95e29b9) the power-down
 operating point of the model's wake-up run then failed at ff_hot, where the
 default sequence converges through true gmin stepping. The option was taken
 out again, and the logs stay large.
+
+2.17 Reduced macro netlist hid the input's path into S
+-------------------------------------------------------
+
+The first reduced netlist of the whole macro moved every coupling under
+1 fF to ground, as srn's does. At tt its loop testbench read a closed-loop
+excess of 0.10 dB, against 0.30 dB on Magic's full netlist of the same
+layout (signoff sim of loop at tt on commit 95e29b9, the full netlist in a
+temporary configuration). Each switch node and gate line couples 0.3 to 1 fF
+into S, about 9 fF per side in all, and the same small couplings sit along
+the input lines, so together they carry the input into S outside the loop.
+Keeping only the couplings to sp and sn gave 0.13 dB. The macro's reduced
+netlist now keeps every coupling and only leaves out the dummies and merges
+the fingers, and reads 0.29 dB at tt. The excess row (0.3 dB) is now close
+to its limit on the drawn macro.
 
 3. Open observations
 ====================
@@ -458,6 +474,48 @@ buffer output impedance at 100 MHz, which already misses at ss_hot and stands
 on the pending list. The crossings moved the design in three places before
 these runs, all described in Sections 2.8 and 2.9: the buffer sink stack and
 gain trim, the curamp vcp bias and Z cascode bias, and the cmfb tails.
+
+The same testbenches and the headroom run were repeated once on the drawn
+views (make crossings EXTRACTED=1 and make headroom EXTRACTED=1, views of
+commit 17e12b3): the reduced netlist of the whole macro for startup,
+pdown_held, latch and the headroom run, and each block's extraction for the
+block testbenches, which then hold no wiring between the blocks. The
+headroom run and the block testbenches used the macro netlist with couplings
+under 1 fF moved to ground (Section 2.17); the netlist was changed while the
+last three testbenches (startup, pdown_held, latch) ran, so those may have
+read either form. The loop testbench was also run on the macro at
+ss_hot_bcs, the crossing where the Z common-mode margin of the block
+testbench is lowest, with every coupling kept.
+
+============ ========================================= =============== ============
+Testbench    Figure                                    Worst           Point
+============ ========================================= =============== ============
+buffer       output impedance at 100 MHz               12.9 ohm        ff_hot_wcs
+buffer       follower gain error, 0 dB or 18 dB load   0.017 dB        ff_cold_wcs
+buffer       trough margin                             0.263 V         ss_hot_bcs
+buffer       local loop margin                         62.8 deg        ff_cold_wcs
+switch_arm   arm HD3 at 5 MHz                          -82.1 dBc       ff_hot_wcs
+switch_arm   conductance ratio against 2 dB x code     0.0170 dB       ff_hot_3v0
+amp_loop     lowest loop margin (Z common mode)        43.7 deg        ss_hot_bcs
+amp_loop     DC differential loop gain                 68.3 dB         ff_hot_wcs
+amp_hd3      open-loop HD3                             -65.8 dBc       ff_hot_3v0
+startup      bias ratio after a supply ramp            1.000           every point
+pdown_held   power-down current with held pins         0.014 uA        ff_hot_wcs
+latch        error after release from each rail        0.83 mV         ff_hot_wcs
+loop         Z common-mode margin, whole macro         45.2 deg        ss_hot_bcs
+loop         least abs(1 + T), whole macro             0.600           ss_hot_bcs
+headroom     least Vds - Vdsat over the cycle          53 mV           ss_cold
+============ ========================================= =============== ============
+
+The amp_hd3 run at ss_hot_bcs stopped at 5 ps with a time step too small at
+vocm, and was not repeated, so that point has no HD3 figure on the drawn
+views. The Z common-mode loop of the amplifier alone falls to 43.7 deg at
+ss_hot_bcs, under the 45 deg that the rows ask at the locked corners, while
+the same loop in the whole macro, with its wiring, keeps 45.2 deg there. The
+other figures stay within their limits; the buffer output impedance at
+100 MHz and the least abs(1 + T) are on the pending list. The least margin in
+the headroom run is again 53 mV, at the inbuf trim mirror output (MOP) at
+ss_cold, and 54 mV at the sink cascode (MCP) at ff_hot.
 
 5. Layout
 =========

@@ -17,9 +17,10 @@
 #   3. a coupling capacitor under the threshold (1 fF) between two nets that
 #      are not supplies is moved to ground: its value goes from each of its
 #      two nets to the ground net, as a sign-off extractor's coupling
-#      threshold does. The whole macro keeps every coupling (threshold 0),
-#      because its many small ones from the switch nodes and the input lines
-#      add up to the input's path into S outside the loop.
+#      threshold does. The loop testbench's core keeps every coupling
+#      (--core-threshold 0), because many small ones from the switch nodes
+#      and the input lines add up to the input's path into S outside the
+#      loop, which that testbench measures.
 #
 # Every other line (the larger coupling capacitors, the grounded ones, the
 # resistors and the Rfloat lines) is kept as Magic wrote it.
@@ -178,12 +179,17 @@ def main(argv=None):
     parser.add_argument("--core", help="also write the core with the --open nets cut, here")
     parser.add_argument("--open", default="vco,vcz", help="nets that the core cuts, comma separated")
     parser.add_argument("--core-name", default="rumba_gain_core")
+    parser.add_argument("--core-threshold", type=float, default=0.0,
+                        help="coupling threshold of the core (F)")
     args = parser.parse_args(argv)
     try:
         with open(args.source) as handle:
             lines = [line for line in handle if line.strip()]
         reduced, counts = reduce_subckt(lines, args.threshold, args.ground, args.supply)
-        core = open_loops(reduced, args.open.split(","), args.core_name) if args.core else None
+        core = None
+        if args.core:
+            whole, _ = reduce_subckt(lines, args.core_threshold, args.ground, args.supply)
+            core = open_loops(whole, args.open.split(","), args.core_name)
     except (OSError, ReduceError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
