@@ -15,7 +15,7 @@ the analog front end of a VDSL receiver, between the line interface and a
 and MIM capacitors, for a 3.0 to 3.6 V supply and -40 to 85 C. The gain is set
 from 0 to 18 dB in 2 dB steps by a thermometer code. The -3 dB bandwidth
 stays above 85 MHz at every code and corner, and up to 40 MHz the response
-stays within 0.4 dB above and 0.9 dB below its 1 MHz gain.
+stays within 0.45 dB above and 0.85 dB below its 1 MHz gain.
 
 The macro is an inverting resistor-feedback PGA around a current amplifier with
 a low input impedance. Each input drives a PMOS super-source-follower buffer.
@@ -27,6 +27,12 @@ order. The current amplifier holds the summing node at the buffer's DC level
 through a replica of the buffer's level shift, so no DC current flows in the
 gain resistors at any code. Rf crosses from each output to the opposite
 summing node, and the loop gain does not depend on the code.
+
+The macro is delivered drawn, as one cell of 494 um by 453.9 um with its LEF
+abstract (lef/rumba_gain.lef), an xschem symbol (cells/rumba_gain.sym) and a
+Verilog port stub (verilog/rumba_gain.v). Every figure in this datasheet that
+names the extracted macro comes from the extraction of that whole drawn cell,
+the wiring between the blocks included.
 
 2. Block diagram
 ================
@@ -125,76 +131,76 @@ time, every wake-up meets the wake-up limit.
 
 The figures below are the worst of the five sign-off corners (tt at 3.3 V and
 27 C, ss at 3.0 V and -40 C or 85 C, ff at 3.6 V and -40 C or 85 C), from the
-release attempt ``signoff run signoff/rumba_gain.toml --release`` of
-2026-12-24 on commit b571fa9 (Section 14). The source column names the
-netlist that each figure comes from. "Extracted core" means the whole macro
-with curamp, cmfb and srn extracted from their drawn layouts (capacitance
-only; srn through the reduced netlist that the design notes, Section 2.10,
-describe), and inbuf and bias from their schematics, with estimated wire loads
-on the nets between blocks. Mismatch rows take seeded samples at tt.
+run of make signoff on commit c53c06c (Section 14). The source column names
+the netlist that each figure comes from. "Extracted macro" means the
+extraction of the whole drawn macro, top-level wiring included (capacitance
+only), through the reduced netlist that the design notes, Section 5.2,
+describe; the loop rows use its core with every coupling kept. Mismatch rows
+take seeded samples at tt.
 
 The specification's binding rows, and the model's agreement row, are given
 first.
 
-===================================== ============== ============ ========= ==============
+===================================== ============== ============ ========= ===============
 Parameter                             Limit          Worst        Corner    Source
-===================================== ============== ============ ========= ==============
-Gain error at 1 MHz, transient        0.4 dB         0.032 dB     ss_cold   extracted core
-Gain error at 1 MHz, every code       0.4 dB         0.032 dB     ss_cold   extracted core
-Gain error with mismatch (10 seeds)   0.4 dB         0.041 dB     tt        extracted core
--3 dB bandwidth, lowest code          40 MHz min     87.2 MHz     ss_hot    extracted core
-Bandwidth spread over codes           1.25 max       1.053        ff_hot    extracted core
-THD, 5 MHz, 2 Vpp out, 0 dB           -60 dBc        -66.6 dBc    ss_hot    extracted core
-THD, 5 MHz, 2 Vpp out, 18 dB          -60 dBc        -74.3 dBc    ss_hot    extracted core
-THD with mismatch, 0 dB (5 seeds)     -60 dBc        -71.8 dBc    tt        extracted core
-Input noise, 1 to 12 MHz, 18 dB       15 nV/rtHz     14.2 nV/rtHz ss_hot    extracted core
-Wake-up to 1 % and 10 mV              1000 ns        343 ns       ss_cold   extracted core
-Active power                          30 mW          25.1 mW      tt only   extracted core
-Power-down current                    2 uA           0.019 uA     ff_hot    extracted core
-Start-up from a supply ramp           0.99 to 1.01   1.00         all       extracted core
-Phase margin, every loop              45 deg min     49.8 deg     ff_cold   extracted core
-Model bandwidth error, worst code     10 %           7.0 %        ss_cold   model
-===================================== ============== ============ ========= ==============
+===================================== ============== ============ ========= ===============
+Gain error at 1 MHz, transient        0.4 dB         0.032 dB     ss_cold   extracted macro
+Gain error at 1 MHz, every code       0.4 dB         0.032 dB     ss_cold   extracted macro
+Gain error with mismatch (10 seeds)   0.4 dB         0.048 dB     tt        extracted macro
+-3 dB bandwidth, lowest code          40 MHz min     86.9 MHz     ss_hot    extracted macro
+Bandwidth spread over codes           1.25 max       1.057        ff_hot    extracted macro
+THD, 5 MHz, 2 Vpp out, 0 dB           -60 dBc        -66.6 dBc    ss_hot    extracted macro
+THD, 5 MHz, 2 Vpp out, 18 dB          -60 dBc        -74.3 dBc    ss_hot    extracted macro
+THD with mismatch, 0 dB (5 seeds)     -60 dBc        -71.4 dBc    tt        extracted macro
+Input noise, 1 to 12 MHz, 18 dB       15 nV/rtHz     14.8 nV/rtHz ss_hot    extracted macro
+Wake-up to 1 % and 10 mV              1000 ns        351.5 ns     ss_cold   extracted macro
+Active power                          30 mW          25.1 mW      tt only   extracted macro
+Power-down current                    2 uA           0.014 uA     ff_hot    extracted macro
+Start-up from a supply ramp           0.99 to 1.01   1.00         all       extracted macro
+Phase margin, every loop              45 deg min     51.2 deg     ff_cold   extracted macro
+Model bandwidth error, worst code     10 %           7.5 %        ss_cold   model
+===================================== ============== ============ ========= ===============
 
 The stretch rows are printed and gate nothing. THD at 0 dB misses the
 -70 dBc stretch at the hot corners (-66.6 dBc at ss_hot) and THD at 18 dB
 meets it (-74.3 dBc). The wake-up from the power-down state misses the 300 ns
-stretch at ss_cold (343 ns at code 0, the output common mode settling last)
-and meets it at the other four corners (248.5 ns at most).
+stretch at ss_cold (351.5 ns) and meets it at the other four corners
+(249.5 ns at most).
 
 The project's own rows follow, for the closed loop, the blocks and their
 loops.
 
-===================================== ============== ============ ========= =================
+===================================== ============== ============ ========= ===================
 Parameter                             Limit          Worst        Corner    Source
-===================================== ============== ============ ========= =================
-Passband peak, 1 and 2 pF             0.5 dB         0.39 dB      ff_hot    extracted core
-Passband droop to 40 MHz, 1 and 2 pF  1.0 dB         0.86 dB      ss_hot    extracted core
-Gain margin, differential loop        10 dB min      11.8 dB      ff_cold   extracted core
-Least abs(1 + T), differential loop   0.7 min        0.635        ff_hot    extracted (unmet)
-Closed-loop excess over the loop      0.3 dB         0.13 dB      ss_hot    extracted core
-Power-down current, pins held         2 uA           0.020 uA     ff_hot    extracted core
-Output release from each rail         20 mV          0.95 mV      ff_hot    extracted core
-Buffer output impedance, 1 MHz        2 ohm          1.36 ohm     ss_hot    schematic
-Buffer output impedance, 100 MHz      10 ohm         11.9 ohm     ss_hot    schematic (unmet)
-Buffer gain error, 0 dB load          0.02 dB        0.016 dB     ff_cold   schematic
-Buffer gain error, 18 dB load         0.02 dB        0.013 dB     ss_hot    schematic
-Buffer trough margin                  0.25 V min     0.273 V      ff_hot    schematic
-Buffer loop margin, 18 dB / 0 dB      45 deg min     56.3 deg     ff_cold   schematic
+===================================== ============== ============ ========= ===================
+Passband peak, 1 and 2 pF             0.5 dB         0.44 dB      ff_hot    extracted macro
+Passband droop to 40 MHz, 1 and 2 pF  1.0 dB         0.83 dB      ss_hot    extracted macro
+Gain margin, differential loop        10 dB min      12.0 dB      ff_cold   extracted macro
+Least abs(1 + T), differential loop   0.7 min        0.637        ff_hot    extracted (unmet)
+Closed-loop excess over the loop      0.3 dB         0.36 dB      ss_hot    extracted (unmet)
+Power-down current, pins held         2 uA           0.014 uA     ff_hot    extracted macro
+Output release from each rail         20 mV          0.95 mV      ff_hot    extracted macro
+Buffer output impedance, 1 MHz        2 ohm          1.37 ohm     ss_hot    extracted inbuf
+Buffer output impedance, 100 MHz      10 ohm         14.3 ohm     ss_hot    extracted (unmet)
+Buffer gain error, 0 dB load          0.02 dB        0.016 dB     ff_cold   extracted inbuf
+Buffer gain error, 18 dB load         0.02 dB        0.013 dB     ss_hot    extracted inbuf
+Buffer trough margin                  0.25 V min     0.273 V      ff_hot    extracted inbuf
+Buffer loop margin, 18 dB / 0 dB      45 deg min     61.2 deg     ff_cold   extracted inbuf
 Switch arm HD3, codes 0 and 9         -80 dBc        -82.7 dBc    ff_hot    extracted srn
 Unit quantisation gain error          0.05 dB        0.017 dB     tt        extracted srn
-Amplifier loop margins (four loops)   45 deg min     50.8 deg     ff_cold   extracted amp
+Amplifier loop margins (four loops)   45 deg min     51.3 deg     ff_cold   extracted amp
 Amplifier DC loop gain                60 dB min      66.2 dB      ff_hot    extracted amp
-Amplifier open-loop HD3               -56 dBc        -64.6 dBc    ss_hot    extracted amp
-Model passband error, 1 to 40 MHz     0.3 dB         0.13 dB      ss_hot    model
+Amplifier open-loop HD3               -56 dBc        -64.7 dBc    ss_hot    extracted amp
+Model passband error, 1 to 40 MHz     0.3 dB         0.14 dB      ss_hot    model
 THD of the resistor-only deck         -100 dBc       -183.5 dBc   tt        resistors only
-===================================== ============== ============ ========= =================
+===================================== ============== ============ ========= ===================
 
-Two rows are not met, and both are budgets of the plan. The buffer output
-impedance at 100 MHz serves the gain, bandwidth and THD rows, and the least
-abs(1 + T) serves the passband rows, all of which are met at every corner.
-Both stay on the pending list with their best figures and recorded attempts
-(design notes, Sections 2.5 and 2.13).
+Three rows are not met. The buffer output impedance at 100 MHz serves the
+gain, bandwidth and THD rows, and the least abs(1 + T) and the closed-loop
+excess serve the passband rows, all of which are met at every corner. Each
+stays on the pending list with its best figure (design notes, Sections 2.5,
+2.13 and 2.17). "Extracted amp" means curamp and cmfb each from its own
+extraction, with no wiring between them.
 
 The model testbench prints, beside its rows, the model's own figures at each
 corner. The table gives the worst of each over the five corners, from the
@@ -204,11 +210,11 @@ same run.
 Model figure                                Worst        Corner
 =========================================== ============ =======
 Gain error at 1 MHz, every code             0.032 dB     ss_cold
-Lowest -3 dB bandwidth                      85.1 MHz     ss_hot
-Group-delay error at 30 MHz                 0.17 ns      ss_hot
-Loop gain error at 40 MHz, codes 0 and 9    0.055 dB     ss_hot
-Input noise, 1 to 12 MHz, 18 dB             14.5 nV/rtHz ss_hot
-Wake-up from the power-down state, code 0   343.5 ns     ss_cold
+Lowest -3 dB bandwidth                      84.5 MHz     ss_hot
+Group-delay error at 30 MHz                 0.19 ns      ss_hot
+Loop gain error at 40 MHz, codes 0 and 9    0.056 dB     ss_hot
+Input noise, 1 to 12 MHz, 18 dB             15.1 nV/rtHz ss_hot
+Wake-up from the power-down state, code 0   352 ns       ss_cold
 =========================================== ============ =======
 
 The model testbench's own transistor runs differ from the rows' testbenches
@@ -219,11 +225,11 @@ average at the same corner.
 7. Typical curves
 =================
 
-The gain at every code, the wake-up and the noise density at tt come from
-transistor runs of the extracted core. The response and wake-up plots are
-written by ``doc/plots.py`` from the tt runs of the release attempt above, and
-the noise plot from the tt transistor and model runs of the model testbench
-that ``make records`` made (Section 8).
+The gain at every code and the wake-up at tt come from transistor runs of
+the extracted macro, written by ``doc/plots.py`` from the tt runs of the run
+of make signoff on commit c53c06c. The noise density at tt comes from the
+transistor and model runs of the model testbench that ``make records`` made
+on the extracted core before the top level was drawn (Section 8).
 
 .. image:: response.png
 
@@ -246,7 +252,10 @@ afresh with ``signoff sim signoff/rumba_gain.toml model --corner CORNER`` and
 then runs ``rumba/records.py``, which writes the figures to ``doc/im3.csv``,
 ``doc/thd.csv`` and ``doc/burst.csv`` and one plot each. Each file's header
 names the corners and the run that made the parameters. Every figure in this
-section comes from the model.
+section comes from the model. The records were made on commit 9de7f45, with
+the model fitted on the extracted core before the top level was drawn, and
+were not regenerated on the whole drawn macro; the model rows of Section 6,
+which CI runs, are fitted on the whole macro.
 
 Two tones 1 MHz apart, each 1 Vpp differential at the output (2 Vpp together),
 are swept from 2 to 40 MHz at 0 and 18 dB. The larger third-order product is
@@ -369,7 +378,7 @@ Supply                      idd while en is high
 
 The pins act through smooth thresholds at vdd/2, and the model has no events.
 The model testbench fits every parameter at its corner from transistor runs of
-the extracted core: the arms from the gain at 1 MHz of each code, the loop
+the extracted macro: the arms from the gain at 1 MHz of each code, the loop
 gain from a loop run across the first Rf unit (the loop testbench's break)
 between 1 and 80 MHz at every code, b3 and c3 from the 5 MHz third harmonic
 at codes 0 and 9 with the fitted 1 + T at 15 MHz, the four noise parameters
@@ -469,15 +478,15 @@ both of its ends give the injections in Norton form.
 14. Open items and release state
 ================================
 
-The release attempt ``signoff run signoff/rumba_gain.toml --release`` on
-commit b571fa9 ended with SIGNOFF FAIL, because a release allows nothing open.
-Its spec check passed 43 of 45 items. It failed buffer_zout_hf (11.92 ohm at
-ss_hot against the plan's 10 ohm) and loop_distance (a least abs(1 + T) of
-0.635 at ff_hot against the plan's 0.7). Its faults check passed 2 of 3 and
-failed srn_r0_unit_count, whose runs gave no value because the reduced srn
-netlist does not match the patched schematic. All three are on the pending
-list with their reasons, and both rows have recorded attempts (design notes,
-Sections 2.5 and 2.13), but only the locked limits can mark a row out of
-reach, so they still stop a release. Every other row, both model rows and
-the other two planted faults (code bus and bias resistor) passed at all five
-corners. The run took 26.7 minutes on 8 cores.
+The figures of this datasheet come from the run of make signoff on commit
+c53c06c, which took 25 minutes on 8 cores. The configurations of the five
+blocks and of the whole macro ended SIGNOFF PASS. rumba_gain.toml ended
+SIGNOFF FAIL: its spec check passed 42 of 45 items, and the closed-loop
+excess row, which that run found unmet, was not yet on the pending list. It
+is now, beside buffer_zout_hf (14.3 ohm at ss_hot against the plan's 10 ohm)
+and loop_distance (a least abs(1 + T) of 0.637 at ff_hot against 0.7). Its
+faults check passed 2 of 3 and failed srn_r0_unit_count, whose runs give no
+value because the reduced netlist does not match the patched schematic; srn's
+own LVS catches that patch. With those items on the pending list CI ends
+SIGNOFF OPEN. A release allows nothing open, so no release was attempted on
+the drawn macro.

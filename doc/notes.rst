@@ -409,10 +409,13 @@ layout (signoff sim of loop at tt on commit 95e29b9, the full netlist in a
 temporary configuration). Each switch node and gate line couples 0.3 to 1 fF
 into S, about 9 fF per side in all, and the same small couplings sit along
 the input lines, so together they carry the input into S outside the loop.
-Keeping only the couplings to sp and sn gave 0.13 dB. The macro's reduced
-netlist now keeps every coupling and only leaves out the dummies and merges
-the fingers, and reads 0.29 dB at tt. The excess row (0.3 dB) is now close
-to its limit on the drawn macro.
+Keeping only the couplings to sp and sn gave 0.13 dB, and keeping every
+coupling (the dummies still left out and the fingers merged) gave 0.29 dB.
+The loop testbench's core now keeps every coupling, while the netlist of the
+other rows keeps the 1 fF threshold, which agrees with Magic's netlist on
+those rows (Section 5.2). Keeping every coupling in that netlist too made the
+whole sign-off run longer than the 40 minutes that CI allows. The excess row
+(0.3 dB) is now close to its limit on the drawn macro.
 
 3. Open observations
 ====================
@@ -427,6 +430,22 @@ and about 43 % at ss_cold with the bias at 0.65 of typical, over the plan's
 40 % rule for each stage (amp_loop and amp_hd3 testbenches, schematic). The
 open-loop HD3 row and both THD rows are met at every corner. A larger S source
 (about 1.2 mA) would restore the rule.
+
+On the drawn inbuf the output impedance at 100 MHz is worse than on its
+schematic: 14.3 ohm at ss_hot against 11.9 ohm, and over 10 ohm at tt and
+ss_cold too (run of make signoff on commit c53c06c, buffer testbench on the
+extracted block). Without its wiring capacitance the extracted block gives
+7.1 ohm at tt. The drain straps were reordered off their own outputs (11.1 to
+10.4 ohm at tt); a floorplan with shorter drain straps is the change left.
+
+The drawing brought up three points of the schematics that no row judges.
+inbuf carries 1.5 mA per side in MPP at tt against the plan's 1.0 mA (the
+power row is met). Its internal bias nodes vbp and vbc carry 2.7 pF each
+(CVBP, CVBC), where the plan asks for no large capacitor on a bias line
+because wake-up includes their settling; the wake-up row is met. The bias
+start-up device MSP draws 4.3 uA at tt once started. In the macro, en and g8
+run side by side along the code bus and couple 112 fF; both are static CMOS
+levels.
 
 4. Range crossings
 ==================
@@ -520,20 +539,36 @@ ss_cold, and 54 mV at the sink cascode (MCP) at ff_hot.
 5. Layout
 =========
 
-curamp, cmfb and srn are drawn by short Magic Tcl scripts from the kit's device
-generators (make layout). Each has its own sign-off configuration of kind
-analog, with DRC, LVS and one row on the extracted block at tt, ss_cold and
-ff_hot. The figures below come from those configurations in the sign-off run
-on commit aa14a91 (make signoff), where each ended SIGNOFF PASS; the block
-rows are from the extracted blocks.
+5.1 Blocks
+----------
 
-======= ================= =============== ====================================
-Block   Size (um)         Wiring (fF)     Block row, worst of three corners
-======= ================= =============== ====================================
-curamp  137.2 x 120.7     1062            S input impedance at 100 MHz, 93 ohm
-cmfb    113.9 x 36.2      246             output CM sense gain, 22.7 dB
-srn     187.8 x 75.4      1422            conductance ratio error, 0.017 dB
-======= ================= =============== ====================================
+inbuf, srn, curamp, cmfb and bias are drawn by short Magic Tcl scripts from
+the kit's device generators (make layout). Each has its own sign-off
+configuration of kind analog, with DRC, LVS and one row on the extracted
+block at tt, ss_cold and ff_hot. The figures below come from those
+configurations in the run of make signoff on commit c53c06c, where each ended
+SIGNOFF PASS.
+
+====== ============= =========== ============================================
+Block  Size (um)     Wiring (fF) Block row, worst of three corners
+====== ============= =========== ============================================
+inbuf  319.2 x 157.4 1723        output impedance at 1 MHz, 1.22 ohm
+srn    187.8 x 81.7  1745        conductance ratio error, 0.017 dB
+curamp 138.2 x 120.7 1048        S input impedance at 100 MHz, 93 ohm
+cmfb   113.9 x 36.2  246         output CM sense gain, 22.7 dB
+bias   151.0 x 33.0  245         line current against the schematic, 0.0013 %
+====== ============= =========== ============================================
+
+In inbuf the two followers mirror about the block's axis, and every matched
+pair (followers, shunt devices, sinks and their cascodes, the trim mirrors)
+is split ABBA across that axis with a rail-tied dummy at each row end. Its
+MIM capacitors stand at the sides, clear of the supply straps. The drawn
+block adds about 80 fF to drain_p and 55 fF to shunt_p, mostly the ABBA drain
+straps running the length of the rows, which raises the output impedance at
+100 MHz (Section 3). In bias the PMOS mirror is one common-centroid row of
+MP1, MP2 and the three output devices, the NMOS pair MN1 and MN2 another, and
+RS runs between two vss dummy strips beside the MN2 source. Each bias line
+leaves on its own Metal3 track.
 
 The srn array is 4 rows of 73 rppd units inside a ring of dummies, with each
 arm mirrored about the centre column. The arm centroids sit within 0.31 of a
@@ -600,6 +635,68 @@ after). Every other row moved by less than 2 %.
 
 A planted layout fault (tests/faults/srn_rf_unit_strapped.patch) straps one Rf
 unit out with a Metal1 short, and the srn configuration's LVS must fail on it.
+
+5.2 Whole macro
+---------------
+
+The macro (layout/rumba_gain.tcl) places the five blocks about one axis: the
+code bus band along the bottom edge, cmfb and bias, curamp, the two srn and
+inbuf at the top. The routes are written out in the script. Each summing node
+leaves the inner end of its srn strap on Metal5, over the strap, and drops
+into curamp in the gap between the srn, so sp and sn carry 267 and 266 fF in
+all and 0.4 fF to the code bus (Magic's netlist of commit c53c06c). The
+outputs drop on TopMetal2 to their pins, and each Rf return crosses under
+curamp on TopMetal1 to the opposite side channel. The code bus runs on Metal2
+across and Metal3 up and down, out of each srn's lower edge to the side
+channels and along the bottom edge, where both sides meet. vdd and vss run up
+both side channels on TopMetal2 and reach every block on TopMetal1 or Metal5.
+The script writes the LEF with Magic's lef write, keeping 1 um of each pin
+at the edge and blocking the rest, and the macro's configuration
+(signoff/macro.toml) checks DRC, LVS of the flattened macro against the
+schematic hierarchy, the LEF, the committed LEF against the one just built,
+and a gain row on Magic's full netlist; a planted fault (tests/faults/
+macro_returns_uncrossed.patch) uncrosses the Rf returns, and its LVS must
+fail.
+
+The rows simulate a reduced copy of the macro's extraction (rumba/reduce.py)
+with the dummies left out, the fingers merged and couplings under 1 fF moved
+to ground; the loop testbench's core keeps every coupling (Section 2.17).
+Magic's full netlist was run once at tt over the macro's testbenches, in a
+temporary configuration on commit 95e29b9 with its loop core cut the same
+way, and the reduced netlist in the run of make signoff on commit c53c06c.
+The layout is the same in both.
+
+======================= ======= ======= =======
+Row at tt               Magic's Reduced Unit
+======================= ======= ======= =======
+gain error              0.0270  0.0270  dB
+lowest bandwidth        106.3   106.8   MHz
+bandwidth spread        1.061   1.035
+passband peak           0.212   0.250   dB
+passband droop          0.595   0.605   dB
+THD, 0 dB code          -71.86  -71.85  dBc
+THD, 18 dB code         -79.87  -79.86  dBc
+input noise             12.16   13.26   nV/rtHz
+wake-up                 209.5   210.0   ns
+active power            25.12   25.12   mW
+pins held in power-down 0.0125  0.0052  uA
+rail release error      0.471   0.472   mV
+differential margin     59.20   59.01   deg
+output CM margin        56.08   56.17   deg
+Z CM margin             57.00   57.05   deg
+buffer loop margin      56.79   57.60   deg
+input-stage margin      78.22   78.22   deg
+gain margin             12.55   12.53   dB
+least abs(1 + T)        0.654   0.653
+closed-loop excess      0.296   0.291   dB
+======================= ======= ======= =======
+
+Most rows agree within 1 %. The input noise reads 9 % higher on the reduced
+netlist (13.26 against 12.16 nV/rtHz), the passband peak 0.04 dB higher and
+the bandwidth spread 2 % lower, so the reduced netlist errs on the side of the
+limits there; the cause of the noise difference was not traced. The loop
+rows use the core with every coupling in both. The pins-held current differs
+by 7 nA, the dummy units' leakage that the reduction leaves out.
 
 6. Behavioural model
 ====================
