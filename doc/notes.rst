@@ -415,7 +415,58 @@ The loop testbench's core now keeps every coupling, while the netlist of the
 other rows keeps the 1 fF threshold, which agrees with Magic's netlist on
 those rows (Section 5.2). Keeping every coupling in that netlist too made the
 whole sign-off run longer than the 40 minutes that CI allows. The excess row
-(0.3 dB) is now close to its limit on the drawn macro.
+(0.3 dB) is now close to its limit on the drawn macro. Section 2.18 finds
+that the couplings into S carry only a small part of it.
+
+2.18 Closed-loop excess on the drawn macro: its source, three attempts
+----------------------------------------------------------------------
+
+Section 2.17 put the excess down to the couplings into S. A bisection of
+the loop core does not bear that out. In scratch copies of the loop
+testbench at ss_hot (the run folder of make signoff on commit c53c06c,
+code 0 at 2 pF), every coupling under 1 fF was moved to ground except one
+group at a time:
+
+================================================= ============
+Small couplings kept                              cl_excess
+================================================= ============
+none (the 1 fF threshold)                         0.136 dB
+those touching sp or sn                           0.169 dB
+those touching curamp nets                        0.136 dB
+those touching the outputs                        0.148 dB
+those touching srn nets, ap and an                0.362 dB
+every coupling (the loop core as signed off)      0.363 dB
+================================================= ============
+
+Within srn, the couplings between the two arms that conduct at code 0 (R0
+and Rf) and the units and switch nodes of the nine open arms carry most of
+it: about 14 fF from the open arms to R0 and 15 fF to Rf per side, in
+165 pieces of which 3 reach 1 fF, from neighbouring units of the common-centroid array.
+Kept alone, those to Rf gave 0.197 dB and those to R0 0.172 dB; the effect
+of the groups does not add linearly. The excess rises with the square of
+frequency (0.003 dB at 10 MHz, 0.20 dB at 96 MHz, 0.36 dB at 137 MHz, where
+the closed loop is already 7.5 dB down).
+
+Three attempts, each in the same scratch decks (codes 0 and 9 at 2 pF,
+ss_hot, every coupling kept):
+
+1. A cross-coupled capacitor from an to sp and from ap to sn, 4, 8 and
+   12 fF, to cancel an input path into S: 0.361, 0.361 and 0.363 dB. A
+   capacitive path into a low-impedance S adds in quadrature to the input
+   arm's conductance and moves the magnitude only in second order, so this
+   is not the mechanism.
+2. The second stage at 1.5 times its width and current (tails, pair and
+   loads): 0.335 dB at code 0, 0.084 dB at code 9; the least abs(1 + T)
+   rose from 0.700 to 0.715 at code 0 and from 0.665 to 0.685 at code 9.
+   The supply current rises by 0.4 mA per side (about 2.6 mW).
+3. A smaller Miller capacitor, 16.5 um and 15 um squares in place of
+   18 um: 0.356 and 0.349 dB, with the phase margin at code 9 down from
+   59.3 to 52.3 and 44.5 deg and the least abs(1 + T) down to 0.61 and 0.54.
+
+None brings the row under 0.3 dB at ss_hot. The change left is in the
+srn array: a vss shield row between the R0 and Rf units and the open arms'
+units, which costs the array's common centroid and area. The row stays on
+the pending list with its best figure.
 
 3. Open observations
 ====================
