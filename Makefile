@@ -17,7 +17,7 @@ space   := $(empty) $(empty)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ci setup netlists layout reduced extracted model layout-plots headroom crossings records im3 im3-anchor thd burst test pytest signoff clean
+.PHONY: all ci setup netlists layout reduced extracted model layout-plots headroom crossings noise-table records im3 im3-anchor thd burst test pytest signoff clean
 
 all: netlists layout model
 
@@ -122,6 +122,10 @@ headroom: $(VIEWS)
 
 crossings: $(VIEWS)
 	$(PYTHON) -m rumba.crossing $(DRAWN_FLAG) $(CROSSING_BENCHES)
+
+# Ten largest input-referred noise contributors at ss_hot, 18 dB code
+noise-table: $(VIEWS)
+	$(PYTHON) -m rumba.noise_table $(DRAWN_FLAG)
 
 # Records on the fitted model, outside CI: two-tone IM3, THD against
 # frequency and duty-cycled bursts at tt and at ss_hot, the corner of the
