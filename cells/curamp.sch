@@ -48,13 +48,14 @@ T {50 uA into MB2} 2230 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 300 0 0 {name=MB2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 330 0 1 {name=l17 lab=vbp}
 C {lab_pin.sym} 340 300 0 0 {name=l18 lab=vbp}
-C {lab_pin.sym} 380 270 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 380 270 0 1 {name=l19 lab=sb2}
 C {lab_pin.sym} 380 300 0 1 {name=l20 lab=vdd}
-T {unit of the S sources, 0.8 V overdrive} 430 250 0 0 0.2 0.2 {}
+T {unit of the S sources and their RS.
+MB3 and MB5 share RB2, which carries 100 uA.} 430 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 300 0 0 {name=MB3 l=1u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 330 0 1 {name=l21 lab=vbt}
 C {lab_pin.sym} 940 300 0 0 {name=l22 lab=vbp}
-C {lab_pin.sym} 980 270 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 980 270 0 1 {name=l23 lab=sb2}
 C {lab_pin.sym} 980 300 0 1 {name=l24 lab=vdd}
 T {25 uA into MB4} 1030 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 300 0 0 {name=MB4 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -66,7 +67,7 @@ T {unit of the tails, 0.35 V overdrive} 1630 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2160 300 0 0 {name=MB5 l=1u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 330 0 1 {name=l29 lab=vcn}
 C {lab_pin.sym} 2140 300 0 0 {name=l30 lab=vbp}
-C {lab_pin.sym} 2180 270 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 2180 270 0 1 {name=l31 lab=sb2}
 C {lab_pin.sym} 2180 300 0 1 {name=l32 lab=vdd}
 T {25 uA into MB6} 2230 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 520 0 0 {name=MB6 l=6u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -133,12 +134,13 @@ C {lab_pin.sym} 1580 1130 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1580 1100 0 1 {name=l72 lab=vss}
 T {M3N and M4N off} 1630 1050 0 0 0.2 0.2 {}
 T {input stage and Z branch, side p} 240 1360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 1460 0 0 {name=MSP l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 1460 0 0 {name=MSP l=1u w=108u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1490 0 1 {name=l73 lab=sp}
 C {lab_pin.sym} 340 1460 0 0 {name=l74 lab=vbp}
-C {lab_pin.sym} 380 1430 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 380 1430 0 1 {name=l75 lab=ssp}
 C {lab_pin.sym} 380 1460 0 1 {name=l76 lab=vdd}
-T {1 mA S source, 0.8 V overdrive for noise} 430 1410 0 0 0.2 0.2 {}
+T {1 mA S source, 0.8 V overdrive and 0.4 V on RS for noise.
+8 % wider than 20 MB2, for its lower Vds.} 430 1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 1460 0 0 {name=M1P l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1490 0 1 {name=l77 lab=xdp}
 C {lab_pin.sym} 940 1460 0 0 {name=l78 lab=vcmi}
@@ -194,12 +196,13 @@ C {lab_pin.sym} 1580 1870 0 1 {name=l109 lab=zsp}
 C {lab_pin.sym} 1580 1900 0 1 {name=l110 lab=vdd}
 T {cascode for Z resistance} 1630 1850 0 0 0.2 0.2 {}
 T {input stage and Z branch, side n} 240 2160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 2260 0 0 {name=MSN l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 2260 0 0 {name=MSN l=1u w=108u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 2290 0 1 {name=l111 lab=sn}
 C {lab_pin.sym} 340 2260 0 0 {name=l112 lab=vbp}
-C {lab_pin.sym} 380 2230 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 380 2230 0 1 {name=l113 lab=ssn}
 C {lab_pin.sym} 380 2260 0 1 {name=l114 lab=vdd}
-T {1 mA S source, 0.8 V overdrive for noise} 430 2210 0 0 0.2 0.2 {}
+T {1 mA S source, 0.8 V overdrive and 0.4 V on RS for noise.
+8 % wider than 20 MB2, for its lower Vds.} 430 2210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 2260 0 0 {name=M1N l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 2290 0 1 {name=l115 lab=xdn}
 C {lab_pin.sym} 940 2260 0 0 {name=l116 lab=vcmi}
@@ -332,3 +335,16 @@ C {sg13g2_pr/cap_cmim.sym} 2160 3860 0 0 {name=CMZN model=cap_cmim w=13e-6 l=13e
 C {lab_pin.sym} 2160 3830 0 1 {name=l189 lab=zn}
 C {lab_pin.sym} 2160 3890 0 1 {name=l190 lab=vcz}
 T {Z CM loop Miller, 0.25 pF. Its margin falls with a smaller RNP.} 2230 3810 0 0 0.2 0.2 {}
+T {degeneration} 240 4100 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 360 4200 0 0 {name=RSP w=2e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 4170 0 1 {name=l191 lab=vdd}
+C {lab_pin.sym} 360 4230 0 1 {name=l192 lab=ssp}
+T {400 ohm, S source degeneration} 430 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 4200 0 0 {name=RSN w=2e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 4170 0 1 {name=l193 lab=vdd}
+C {lab_pin.sym} 960 4230 0 1 {name=l194 lab=ssn}
+T {400 ohm, S source degeneration} 1030 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 4200 0 0 {name=RB2 w=0.5e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 4170 0 1 {name=l195 lab=vdd}
+C {lab_pin.sym} 1560 4230 0 1 {name=l196 lab=sb2}
+T {4 kohm, ten RS for MB2, MB3 and MB5} 1630 4150 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@
 # fingers each. Passives: width and length in um.
 
 set size {
-    MSP   pmos  10    1.0   10
+    MSP   pmos  10.8  1.0   10
     MZP   pmos  5     1.0   8
     MCPP  pmos  10    0.5   8
     M1Pa  pmos  10    0.5   10
@@ -46,6 +46,8 @@ set size {
     RZP   rppd  2     12
     RNP   rppd  2     14
     RDEG  rppd  2     1
+    RSP   rppd  2     3
+    RB2   rppd  0.5   7.5
     CCP   cmim  18    18
     CXP   cmim  18    18
     CMOP  cmim  12    12
@@ -249,9 +251,10 @@ set row6b -83.93
 set base7a -98.5
 set base7b -111.5
 
-# mirrored pairs: p name, x of the p side, y
+# mirrored pairs: p name, x of the p side, y. MSP has wider fingers than
+# the rest of row 1 and is raised so that its ring foot stays on the rail.
 set pairs [list \
-    MSP   -13.0   $row1 \
+    MSP   -13.0   [expr {$row1 + 0.4}] \
     MCPP  -26.94  $row1 \
     MZP   -39.5   [expr {$row1 - 2.5}] \
     MCNP  -38.97  $row2 \
@@ -283,6 +286,10 @@ foreach {name x y} {RGP -24.5 -43.6  RZP -28.5 -36.855  RNP -57.0 -40.0} {
     res [regsub {P$} $name N] [expr {-$x}] $y
 }
 res RDEG 0 -70.0 1
+foreach {s p} {-1 P 1 N} {
+    res RS$p [expr {$s*6.8}] -8.5 1
+}
+res RB2 -28.0 -106.5
 foreach {name x y} {CMZP -62.0 -5.0  CXP -42.0 -39.0  CCP -41.0 -80.0  CMOP -41.0 -98.0} {
     cap $name $x $y
     cap [regsub {P$} $name N] [expr {-$x}] $y
@@ -303,14 +310,14 @@ proc group {base x gap side names} {
 }
 group $base7a -4.0 2.0 -1 {MB7 MB1 MB0 MPD1}
 group $base7a  4.0 2.0  1 {MENN MB4 MPD2 MB6 MPD3}
-group $base7b -4.0 2.5 -1 {MB3 MB2 MPD4}
-group $base7b  4.0 2.5  1 {MB5 MENP MB8 MPD5}
+group $base7b -4.0 2.5 -1 {MPD4 MB3 MB5 MB2}
+group $base7b  4.0 2.5  1 {MENP MB8 MPD5}
 
 # ==============================================================================
 # Supplies
 # ==============================================================================
 
-rail [foot MSP] -45.53 45.53 {-44.82 -34.18  -21.65 -6.0  6.0 21.65  34.18 44.82}
+rail [foot MSP] -45.53 45.53 {-44.82 -34.18  -22.0 -21.4  21.4 22.0  34.18 44.82}
 rail [foot MXPa] -23.65 23.65 {-22.94 22.94}
 rail [foot MXPb] -23.65 23.65 {-22.94 22.94}
 rail [foot M34P] -24.0 24.0 {-23.7 23.7}
@@ -318,7 +325,7 @@ rail [foot M2Pa] -25.01 25.01
 rail [foot MTPa] -25.05 25.05 {-24.34 24.34}
 rail [foot MTPb] -25.05 25.05 {-24.34 24.34}
 rail $base7a -25.05 27.35 {-24.75 27.05}
-rail $base7b -22.2 22.2 {-21.9 21.9}
+rail $base7b -22.2 22.2 {-5.64 21.9}
 foreach {s p} {-1 P 1 N} {
     rail [foot MCN$p] [expr {$s*47.94}] [expr {$s*30.0}]
     rail [foot ML$p] [expr {$s*53.1}] [expr {$s*29.2}] [list [expr {$s*52.8}] [expr {$s*29.5}]]
@@ -333,7 +340,7 @@ foreach s {-1 1} {
     set x [expr {$s*21.7}]
     vw m5 $x [bus MSP] [expr {$base7b - 0.45}] 1.0
     via $x [bus MSP] 2 5
-    via $x [expr {$base7b - 0.45}] 2 5
+    if {$s > 0} { via $x [expr {$base7b - 0.45}] 2 5 }
     hw m5 [bus MLP] $x [expr {$s*29.4}] 1.0
     via [expr {$s*29.4}] [bus MLP] 2 5
     set x [expr {$s*17.5}]
@@ -348,9 +355,15 @@ foreach s {-1 1} {
 # ==============================================================================
 
 foreach {s p} {-1 P 1 N} {
-    # S source; Z source with its cascode fed over zs
+    # S source, its source bus off the rail and through RS to vdd
     source MS$p [columns MS$p even]
+    vw m2 [get RS$p [expr {$s < 0 ? "west" : "east"}]] [get RS$p y] [bus MS$p]
+    set x [get RS$p [expr {$s < 0 ? "east" : "west"}]]
+    vw m2 $x [get RS$p y] [bus MS$p]
+    via $x [bus MS$p] 1 2
     strap MS$p [columns MS$p odd] 0 0.6
+
+    # Z source with its cascode fed over zs
     source MZ$p [columns MZ$p even]
     set zs [strap MZ$p [columns MZ$p odd] 0 0.6 [expr {$s*32.1}]]
     source MCP$p [columns MCP$p even] [expr {$s*32.5}]
@@ -615,6 +628,15 @@ foreach {name g d} $wiring {
     dict lappend ends $row$g [get $name x]
     dict lappend ends $row$d $x
 }
+
+# MB2, MB3 and MB5 share a source bus west to RB2, whose other end reaches
+# the west vdd trunk on metal 3. The trunk has no via on the row 7b bus.
+source MB2 0 [get RB2 x] [col MB3 0]
+vw m2 [get RB2 x] [get RB2 bottom] [expr {$base7b - 0.45}]
+via [get RB2 x] [get RB2 top] 2 3
+hw m3 [get RB2 top] [get RB2 x] -21.7
+via -21.7 [get RB2 top] 3 5
+
 foreach {net x top} $lanes {
     set bottom [dict get $tracks7a $net]
     dict lappend ends 7a$net $x
@@ -642,7 +664,7 @@ foreach row {7a 7b} {
 
 set blocks {}
 set outline {1e9 1e9 -1e9 -1e9}
-foreach {name turned} {RGP 0 RGN 0 RZP 0 RZN 0 RNP 0 RNN 0 RDEG 1} {
+foreach {name turned} {RGP 0 RGN 0 RZP 0 RZN 0 RNP 0 RNN 0 RDEG 1 RSP 1 RSN 1 RB2 0} {
     lassign [dict get $table $name] type w l
     set hx [expr {$w/2.0 + 0.18}]
     set hy [expr {$l/2.0 + 0.43 + 0.18}]
