@@ -121,17 +121,17 @@ irg  0   rg1 dc 0 ac 0
 elpd lpd 0 x1.shunt_p 0 1
 elpg lpg 0 x1.vbp     0 1
 elps lps 0 vdd        0 1
-xlp  lpd lpg lps lps sg13_hv_pmos w=2u l=0.5u ng=1
+xlp  lpd lpg lps lps sg13_hv_pmos w=2.9u l=0.5u ng=1
 
 efpd fpd 0 x1.drain_p 0 1
 efpg fpg 0 inp        0 1
 efps fps 0 ap         0 1
-xfp  fpd fpg fps fps sg13_hv_pmos w=200u l=0.5u ng=20
+xfp  fpd fpg fps fps sg13_hv_pmos w=240u l=0.6u ng=24
 
 efnd fnd 0 x1.drain_n 0 1
 efng fng 0 inn        0 1
 efns fns 0 an         0 1
-xfn  fnd fng fns fns sg13_hv_pmos w=200u l=0.5u ng=20
+xfn  fnd fng fns fns sg13_hv_pmos w=240u l=0.6u ng=24
 
 .control
 set num_threads=1

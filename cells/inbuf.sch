@@ -25,17 +25,17 @@ C {lab_pin.sym} 320 -220 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 280 -250 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 320 -250 0 1 {name=l4 lab=vss}
 T {bias diode, 50 uA;
-sinks are 94:8, at a low
+sinks are 96:8, at a low
 density so that their Vdsat
 leaves room for the cascode} 240 -205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 -250 0 0 {name=MIBC l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 -250 0 0 {name=MIBC l=0.5u w=8.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -280 0 1 {name=l5 lab=ib}
 C {lab_pin.sym} 580 -220 0 1 {name=l6 lab=ref_tail}
 C {lab_pin.sym} 540 -250 0 0 {name=l7 lab=vbc}
 C {lab_pin.sym} 580 -250 0 1 {name=l8 lab=vss}
-T {cascode copy, holds
-the diode Vds at
-the sinks'} 500 -205 0 0 0.2 0.2 {}
+T {cascode copy at the
+cascodes' density, holds
+the diode Vds at the sinks'} 500 -205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 -250 0 0 {name=MNB l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 -280 0 1 {name=l9 lab=vbp}
 C {lab_pin.sym} 840 -220 0 1 {name=l10 lab=vss}
@@ -45,29 +45,31 @@ T {50 uA into the PMOS diode.
 No cascode here: with vbc
 at zero the bias must
 still start} 760 -205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -30 0 0 {name=MPB l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -30 0 0 {name=MPB l=0.5u w=7.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 0 0 1 {name=l17 lab=vbp}
 C {lab_pin.sym} 320 -60 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 280 -30 0 0 {name=l19 lab=vbp}
 C {lab_pin.sym} 320 -30 0 1 {name=l20 lab=vdd}
-T {PMOS diode, 1:24
-to the sources} 240 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 -30 0 0 {name=MPC l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS diode, 1:25.6 to the
+sources, for 1.6 mA each} 240 15 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -30 0 0 {name=MPC l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 1 {name=l21 lab=vbc}
 C {lab_pin.sym} 580 -60 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 540 -30 0 0 {name=l23 lab=vbp}
 C {lab_pin.sym} 580 -30 0 1 {name=l24 lab=vdd}
-T {26 uA for vbc} 500 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 -30 0 0 {name=MBC l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {28 uA for vbc. Long, so
+that vbc rises less at 3.6 V} 500 15 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 -30 0 0 {name=MBC l=2u w=3.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 -60 0 1 {name=l25 lab=vbc}
 C {lab_pin.sym} 840 0 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 800 -30 0 0 {name=l27 lab=vbc}
 C {lab_pin.sym} 840 -30 0 1 {name=l28 lab=vss}
 T {vbc sets the sinks' Vds
-at 0.2 V (ss_cold) to 0.35 V
-(ff_hot), the window
-between the sinks and
-the follower drain} 760 15 0 0 0.2 0.2 {}
+at 0.19 V (ss_cold) to 0.27 V
+(ff_hot). Long and wide, so
+that vbc rises less with the
+bias current and the cascodes
+keep 50 mV at ff_hot} 760 15 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 -30 0 0 {name=CVBP model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 -60 0 1 {name=l29 lab=vbp}
 C {lab_pin.sym} 1080 0 0 1 {name=l30 lab=vdd}
@@ -174,26 +176,29 @@ C {lab_pin.sym} 320 380 0 1 {name=l81 lab=ap}
 C {lab_pin.sym} 320 320 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} 280 350 0 0 {name=l83 lab=vbp}
 C {lab_pin.sym} 320 350 0 1 {name=l84 lab=vdd}
-T {1.2 mA source,
-Vsd,sat 0.31 V} 240 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 350 0 0 {name=MFP l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1.6 mA source,
+Vsd,sat 0.35 V} 240 395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 350 0 0 {name=MFP l=0.6u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 380 0 1 {name=l85 lab=drain_p}
 C {lab_pin.sym} 620 320 0 1 {name=l86 lab=ap}
 C {lab_pin.sym} 580 350 0 0 {name=l87 lab=inp}
 C {lab_pin.sym} 620 350 0 1 {name=l88 lab=ap}
 T {follower, fixed at
 0.6 mA, replicated
-by M1 in curamp} 540 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 350 0 0 {name=MCP l=0.5u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+by M1 in curamp. 0.6 um
+for a low gds at the
+0.4 V input trough} 540 395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 350 0 0 {name=MCP l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 320 0 1 {name=l89 lab=drain_p}
 C {lab_pin.sym} 920 380 0 1 {name=l90 lab=sink_p}
 C {lab_pin.sym} 880 350 0 0 {name=l91 lab=vbc}
 C {lab_pin.sym} 920 350 0 1 {name=l92 lab=vss}
 T {cascode, raises the
 follower-drain resistance.
-Wider moves the follower
-pole and Zout at 100 MHz.} 840 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 590 0 0 {name=MKP l=1u w=940u ng=94 m=1 model=sg13_hv_nmos spiceprefix=X}
+Narrow for a low follower-
+drain capacitance, which
+sets Zout at 100 MHz} 840 395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 590 0 0 {name=MKP l=1u w=960u ng=96 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 560 0 1 {name=l93 lab=sink_p}
 C {lab_pin.sym} 920 620 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 880 590 0 0 {name=l95 lab=ib}
@@ -204,37 +209,36 @@ C {lab_pin.sym} 1200 320 0 1 {name=l97 lab=drain_p}
 C {lab_pin.sym} 1200 380 0 1 {name=l98 lab=shunt_p}
 T {6.3 kohm level shift,
 loop-gain probe point.
-Its 14 uA drop of 85 mV
+Its 26 uA drop of 160 mV
 keeps the follower drain
 below the shunt gate, so
-the follower keeps 0.25 V
+the follower keeps 0.3 V
 of margin at 0.4 V input.} 1140 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 680 0 0 {name=CLP model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 650 0 1 {name=l99 lab=drain_p}
 C {lab_pin.sym} 1200 710 0 1 {name=l100 lab=shunt_p}
 T {1.5 pF bypass of RG} 1140 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1350 290 0 0 {name=MLP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1350 290 0 0 {name=MLP l=0.5u w=2.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1370 320 0 1 {name=l101 lab=shunt_p}
 C {lab_pin.sym} 1370 260 0 1 {name=l102 lab=vdd}
 C {lab_pin.sym} 1330 290 0 0 {name=l103 lab=vbp}
 C {lab_pin.sym} 1370 290 0 1 {name=l104 lab=vdd}
-T {14 uA through RG} 1290 335 0 0 0.2 0.2 {}
+T {26 uA through RG} 1290 335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 350 0 0 {name=MSP l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 320 0 1 {name=l105 lab=ap}
 C {lab_pin.sym} 1520 380 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 1480 350 0 0 {name=l107 lab=shunt_p}
 C {lab_pin.sym} 1520 350 0 1 {name=l108 lab=vss}
-T {shunt, 0.6 mA,
+T {shunt, 1.0 mA,
 narrow for a low
 gate capacitance} 1440 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 350 0 0 {name=RCP w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 350 0 0 {name=RCP w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 320 0 1 {name=l109 lab=ap}
 C {lab_pin.sym} 1800 380 0 1 {name=l110 lab=trim_p}
-T {31 kohm gain trim.
-The mirror adds vap/31k
+T {41 kohm gain trim.
+The mirror adds vap/41k
 to the follower current
-to cancel its gds, which
-alone costs 0.05 dB. Set
+to cancel its gds. Set
 to centre the 0 dB and
 18 dB load errors.} 1740 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 350 0 0 {name=MDP l=1u w=60u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -266,26 +270,29 @@ C {lab_pin.sym} 320 1000 0 1 {name=l123 lab=an}
 C {lab_pin.sym} 320 940 0 1 {name=l124 lab=vdd}
 C {lab_pin.sym} 280 970 0 0 {name=l125 lab=vbp}
 C {lab_pin.sym} 320 970 0 1 {name=l126 lab=vdd}
-T {1.2 mA source,
-Vsd,sat 0.31 V} 240 1015 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 970 0 0 {name=MFN l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1.6 mA source,
+Vsd,sat 0.35 V} 240 1015 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 970 0 0 {name=MFN l=0.6u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1000 0 1 {name=l127 lab=drain_n}
 C {lab_pin.sym} 620 940 0 1 {name=l128 lab=an}
 C {lab_pin.sym} 580 970 0 0 {name=l129 lab=inn}
 C {lab_pin.sym} 620 970 0 1 {name=l130 lab=an}
 T {follower, fixed at
 0.6 mA, replicated
-by M1 in curamp} 540 1015 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 970 0 0 {name=MCN l=0.5u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+by M1 in curamp. 0.6 um
+for a low gds at the
+0.4 V input trough} 540 1015 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 970 0 0 {name=MCN l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 940 0 1 {name=l131 lab=drain_n}
 C {lab_pin.sym} 920 1000 0 1 {name=l132 lab=sink_n}
 C {lab_pin.sym} 880 970 0 0 {name=l133 lab=vbc}
 C {lab_pin.sym} 920 970 0 1 {name=l134 lab=vss}
 T {cascode, raises the
 follower-drain resistance.
-Wider moves the follower
-pole and Zout at 100 MHz.} 840 1015 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1210 0 0 {name=MKN l=1u w=940u ng=94 m=1 model=sg13_hv_nmos spiceprefix=X}
+Narrow for a low follower-
+drain capacitance, which
+sets Zout at 100 MHz} 840 1015 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1210 0 0 {name=MKN l=1u w=960u ng=96 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1180 0 1 {name=l135 lab=sink_n}
 C {lab_pin.sym} 920 1240 0 1 {name=l136 lab=vss}
 C {lab_pin.sym} 880 1210 0 0 {name=l137 lab=ib}
@@ -296,37 +303,36 @@ C {lab_pin.sym} 1200 940 0 1 {name=l139 lab=drain_n}
 C {lab_pin.sym} 1200 1000 0 1 {name=l140 lab=shunt_n}
 T {6.3 kohm level shift,
 loop-gain probe point.
-Its 14 uA drop of 85 mV
+Its 26 uA drop of 160 mV
 keeps the follower drain
 below the shunt gate, so
-the follower keeps 0.25 V
+the follower keeps 0.3 V
 of margin at 0.4 V input.} 1140 1015 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1300 0 0 {name=CLN model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1270 0 1 {name=l141 lab=drain_n}
 C {lab_pin.sym} 1200 1330 0 1 {name=l142 lab=shunt_n}
 T {1.5 pF bypass of RG} 1140 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1350 910 0 0 {name=MLN l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1350 910 0 0 {name=MLN l=0.5u w=2.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1370 940 0 1 {name=l143 lab=shunt_n}
 C {lab_pin.sym} 1370 880 0 1 {name=l144 lab=vdd}
 C {lab_pin.sym} 1330 910 0 0 {name=l145 lab=vbp}
 C {lab_pin.sym} 1370 910 0 1 {name=l146 lab=vdd}
-T {14 uA through RG} 1290 955 0 0 0.2 0.2 {}
+T {26 uA through RG} 1290 955 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 970 0 0 {name=MSN l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 940 0 1 {name=l147 lab=an}
 C {lab_pin.sym} 1520 1000 0 1 {name=l148 lab=vss}
 C {lab_pin.sym} 1480 970 0 0 {name=l149 lab=shunt_n}
 C {lab_pin.sym} 1520 970 0 1 {name=l150 lab=vss}
-T {shunt, 0.6 mA,
+T {shunt, 1.0 mA,
 narrow for a low
 gate capacitance} 1440 1015 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 970 0 0 {name=RCN w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 970 0 0 {name=RCN w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 940 0 1 {name=l151 lab=an}
 C {lab_pin.sym} 1800 1000 0 1 {name=l152 lab=trim_n}
-T {31 kohm gain trim.
-The mirror adds vap/31k
+T {41 kohm gain trim.
+The mirror adds vap/41k
 to the follower current
-to cancel its gds, which
-alone costs 0.05 dB. Set
+to cancel its gds. Set
 to centre the 0 dB and
 18 dB load errors.} 1740 1015 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 970 0 0 {name=MDN l=1u w=60u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
