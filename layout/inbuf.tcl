@@ -21,8 +21,8 @@ set pieces {
     MDONb   n  20    1     3   trim_n   vss  {vss sink_n vss trim_n}
     MDOPb   n  20    1     3   trim_p   vss  {vss sink_p vss trim_p}
     MOFFC   n  1     0.45  1   en_b     vss  {vss vbc}
-    MIBC    n  10    0.5   1   vbc      vss  {ref_tail ib}
-    MBC     n  2     1     1   vbc      vss  {vss vbc}
+    MIBC    n  8.3   0.5   1   vbc      vss  {ref_tail ib}
+    MBC     n  3.9   2     1   vbc      vss  {vss vbc}
     MSWN    n  2     0.45  1   en       vss  {vcmi sense_n}
     MOFFTN  n  1     0.45  1   en_b     vss  {vss trim_n}
     MOFFSN  n  1     0.45  1   en_b     vss  {vss shunt_n}
@@ -33,34 +33,34 @@ set pieces {
     MKPb    n  10    1     24  ib       vss  {vss sink_p}
     MIBb    n  10    1     4   ib       vss  {vss ref_tail}
     MNBa    n  10    1     4   ib       vss  {vss vbp}
-    MKPc    n  10    1     23  ib       vss  {vss sink_p}
-    MKNc    n  10    1     23  ib       vss  {vss sink_n}
-    MKNd    n  10    1     23  ib       vss  {vss sink_n}
-    MKPd    n  10    1     23  ib       vss  {vss sink_p}
+    MKPc    n  10    1     24  ib       vss  {vss sink_p}
+    MKNc    n  10    1     24  ib       vss  {vss sink_n}
+    MKNd    n  10    1     24  ib       vss  {vss sink_n}
+    MKPd    n  10    1     24  ib       vss  {vss sink_p}
     MNBb    n  10    1     4   ib       vss  {vss vbp}
-    MCPa    n  10    0.5   6   vbc      vss  {sink_p drain_p}
+    MCPa    n  10    0.5   5   vbc      vss  {sink_p drain_p}
     MSPa    n  10    0.45  5   shunt_p  vss  {vss ap}
     MSNa    n  10    0.45  5   shunt_n  vss  {vss an}
-    MCNa    n  10    0.5   6   vbc      vss  {sink_n drain_n}
-    MCNb    n  10    0.5   6   vbc      vss  {sink_n drain_n}
+    MCNa    n  10    0.5   5   vbc      vss  {sink_n drain_n}
+    MCNb    n  10    0.5   5   vbc      vss  {sink_n drain_n}
     MSNb    n  10    0.45  5   shunt_n  vss  {vss an}
     MSPb    n  10    0.45  5   shunt_p  vss  {vss ap}
-    MCPb    n  10    0.5   6   vbc      vss  {sink_p drain_p}
-    MFPa    p  10    0.5   10  inp      ap   {ap drain_p}
-    MFNa    p  10    0.5   10  inn      an   {an drain_n}
-    MFNb    p  10    0.5   10  inn      an   {an drain_n}
-    MFPb    p  10    0.5   10  inp      ap   {ap drain_p}
-    MLP     p  2     0.5   1   vbp      vdd  {vdd shunt_p}
+    MCPb    n  10    0.5   5   vbc      vss  {sink_p drain_p}
+    MFPa    p  10    0.6   12  inp      ap   {ap drain_p}
+    MFNa    p  10    0.6   12  inn      an   {an drain_n}
+    MFNb    p  10    0.6   12  inn      an   {an drain_n}
+    MFPb    p  10    0.6   12  inp      ap   {ap drain_p}
+    MLP     p  2.9   0.5   1   vbp      vdd  {vdd shunt_p}
     MOFFP   p  2     0.45  1   en       vdd  {vdd vbp}
-    MPB     p  8     0.5   1   vbp      vdd  {vdd vbp}
+    MPB     p  7.5   0.5   1   vbp      vdd  {vdd vbp}
     MPPa    p  8     0.5   12  vbp      vdd  {vdd ap}
     MPNa    p  8     0.5   12  vbp      vdd  {vdd an}
     MPNb    p  8     0.5   12  vbp      vdd  {vdd an}
     MPPb    p  8     0.5   12  vbp      vdd  {vdd ap}
-    MPC     p  4     0.5   1   vbp      vdd  {vdd vbc}
+    MPC     p  8     1     1   vbp      vdd  {vdd vbc}
     MENP    p  2     0.45  1   en       vdd  {vdd en_b}
     MHLD    p  1     0.45  1   en       vdd  {vdd vcmi}
-    MLN     p  2     0.5   1   vbp      vdd  {vdd shunt_n}
+    MLN     p  2.9   0.5   1   vbp      vdd  {vdd shunt_n}
 }
 
 # Rows from the bottom: left group, matched group, right group. The matched
@@ -81,8 +81,8 @@ set rows {
 set passives {
     RCMP  rppd  0.5   57
     RCMN  rppd  0.5   57
-    RCP   rppd  0.5   60
-    RCN   rppd  0.5   60
+    RCP   rppd  0.5   80
+    RCN   rppd  0.5   80
     RGP   rppd  0.5   12
     RGN   rppd  0.5   12
     RSP   rppd  2     1.25
