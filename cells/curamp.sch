@@ -33,16 +33,17 @@ C {lab_pin.sym} 940 80 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 980 110 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 980 80 0 1 {name=l8 lab=vss}
 T {enable inverter} 1030 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 80 0 0 {name=MB0 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 80 0 0 {name=MB0 l=1u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 50 0 1 {name=l9 lab=ib}
 C {lab_pin.sym} 1540 80 0 0 {name=l10 lab=ib}
-C {lab_pin.sym} 1580 110 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 1580 110 0 1 {name=l11 lab=sb0}
 C {lab_pin.sym} 1580 80 0 1 {name=l12 lab=vss}
-T {50 uA in, unit of the X sinks, 1 V overdrive} 1630 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2160 80 0 0 {name=MB1 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {50 uA in, unit of the X sinks and their RX.
+MB1 shares RB0, which carries 100 uA.} 1630 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 80 0 0 {name=MB1 l=1u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 50 0 1 {name=l13 lab=vbp}
 C {lab_pin.sym} 2140 80 0 0 {name=l14 lab=ib}
-C {lab_pin.sym} 2180 110 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 2180 110 0 1 {name=l15 lab=sb0}
 C {lab_pin.sym} 2180 80 0 1 {name=l16 lab=vss}
 T {50 uA into MB2} 2230 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 300 0 0 {name=MB2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -147,12 +148,13 @@ C {lab_pin.sym} 940 1460 0 0 {name=l78 lab=vcmi}
 C {lab_pin.sym} 980 1430 0 1 {name=l79 lab=sp}
 C {lab_pin.sym} 980 1460 0 1 {name=l80 lab=sp}
 T {replica of the buffer follower at 0.6 mA} 1030 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1460 0 0 {name=MXP l=3u w=36u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1460 0 0 {name=MXP l=1u w=36u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1430 0 1 {name=l81 lab=xdp}
 C {lab_pin.sym} 1540 1460 0 0 {name=l82 lab=ib}
-C {lab_pin.sym} 1580 1490 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 1580 1490 0 1 {name=l83 lab=sxp}
 C {lab_pin.sym} 1580 1460 0 1 {name=l84 lab=vss}
-T {0.6 mA X sink, 1 V overdrive, long for noise and flicker} 1630 1410 0 0 0.2 0.2 {}
+T {0.6 mA X sink, 0.6 V overdrive and 0.35 V on RX.
+RX sets the noise and flicker, so the device can be short.} 1630 1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 1460 0 0 {name=RGP w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 1430 0 1 {name=l85 lab=xdp}
 C {lab_pin.sym} 2160 1490 0 1 {name=l86 lab=xgp}
@@ -209,12 +211,13 @@ C {lab_pin.sym} 940 2260 0 0 {name=l116 lab=vcmi}
 C {lab_pin.sym} 980 2230 0 1 {name=l117 lab=sn}
 C {lab_pin.sym} 980 2260 0 1 {name=l118 lab=sn}
 T {replica of the buffer follower at 0.6 mA} 1030 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 2260 0 0 {name=MXN l=3u w=36u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 2260 0 0 {name=MXN l=1u w=36u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 2230 0 1 {name=l119 lab=xdn}
 C {lab_pin.sym} 1540 2260 0 0 {name=l120 lab=ib}
-C {lab_pin.sym} 1580 2290 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 1580 2290 0 1 {name=l121 lab=sxn}
 C {lab_pin.sym} 1580 2260 0 1 {name=l122 lab=vss}
-T {0.6 mA X sink, 1 V overdrive, long for noise and flicker} 1630 2210 0 0 0.2 0.2 {}
+T {0.6 mA X sink, 0.6 V overdrive and 0.35 V on RX.
+RX sets the noise and flicker, so the device can be short.} 1630 2210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 2260 0 0 {name=RGN w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 2230 0 1 {name=l123 lab=xdn}
 C {lab_pin.sym} 2160 2290 0 1 {name=l124 lab=xgn}
@@ -348,3 +351,15 @@ C {sg13g2_pr/rppd.sym} 1560 4200 0 0 {name=RB2 w=0.5e-6 l=7.5e-6 model=rppd body
 C {lab_pin.sym} 1560 4170 0 1 {name=l195 lab=vdd}
 C {lab_pin.sym} 1560 4230 0 1 {name=l196 lab=sb2}
 T {4 kohm, ten RS for MB2, MB3 and MB5} 1630 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2160 4200 0 0 {name=RXP w=1.5e-6 l=3.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2160 4170 0 1 {name=l197 lab=sxp}
+C {lab_pin.sym} 2160 4230 0 1 {name=l198 lab=vss}
+T {600 ohm, X sink degeneration} 2230 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 4420 0 0 {name=RXN w=1.5e-6 l=3.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 4390 0 1 {name=l199 lab=sxn}
+C {lab_pin.sym} 360 4450 0 1 {name=l200 lab=vss}
+T {600 ohm, X sink degeneration} 430 4370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 4420 0 0 {name=RB0 w=0.5e-6 l=6.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 4390 0 1 {name=l201 lab=sb0}
+C {lab_pin.sym} 960 4450 0 1 {name=l202 lab=vss}
+T {3.6 kohm, six RX for MB0 and MB1} 1030 4370 0 0 0.2 0.2 {}

@@ -15,8 +15,8 @@ set size {
     MCPP  pmos  10    0.5   8
     M1Pa  pmos  10    0.5   10
     M1Pb  pmos  10    0.5   10
-    MXPa  nmos  3     3.0   6
-    MXPb  nmos  3     3.0   6
+    MXPa  nmos  3     1.0   6
+    MXPb  nmos  3     1.0   6
     M34P  nmos  4     1.0   12
     MCNP  nmos  10    1.5   9
     MPD6  nmos  2     0.45  1
@@ -28,8 +28,8 @@ set size {
     MLP   pmos  10    1.0   16
     MENP  pmos  4     0.45  1
     MENN  nmos  2     0.45  1
-    MB0   nmos  3     3.0   1
-    MB1   nmos  3     3.0   1
+    MB0   nmos  3     1.0   1
+    MB1   nmos  3     1.0   1
     MB2   pmos  5     1.0   1
     MB3   pmos  2.5   1.0   1
     MB4   nmos  4     1.0   1
@@ -48,6 +48,8 @@ set size {
     RDEG  rppd  2     1
     RSP   rppd  2     3
     RB2   rppd  0.5   7.5
+    RXP   rppd  1.5   3.4
+    RB0   rppd  0.5   6.8
     CCP   cmim  18    18
     CXP   cmim  18    18
     CMOP  cmim  12    12
@@ -288,8 +290,10 @@ foreach {name x y} {RGP -24.5 -43.6  RZP -28.5 -36.855  RNP -57.0 -40.0} {
 res RDEG 0 -70.0 1
 foreach {s p} {-1 P 1 N} {
     res RS$p [expr {$s*6.8}] -8.5 1
+    res RX$p [expr {$s*5.5}] -36.74
 }
 res RB2 -28.0 -106.5
+res RB0 27.8 -97.155
 foreach {name x y} {CMZP -62.0 -5.0  CXP -42.0 -39.0  CCP -41.0 -80.0  CMOP -41.0 -98.0} {
     cap $name $x $y
     cap [regsub {P$} $name N] [expr {-$x}] $y
@@ -308,8 +312,8 @@ proc group {base x gap side names} {
         set x [expr {$x + $side*($halfw + $gap)}]
     }
 }
-group $base7a -4.0 2.0 -1 {MB7 MB1 MB0 MPD1}
-group $base7a  4.0 2.0  1 {MENN MB4 MPD2 MB6 MPD3}
+group $base7a -4.0 2.0 -1 {MB7 MPD1 MENN MPD2 MPD3}
+group $base7a  4.0 2.0  1 {MB4 MB6 MB1 MB0}
 group $base7b -4.0 2.5 -1 {MPD4 MB3 MB5 MB2}
 group $base7b  4.0 2.5  1 {MENP MB8 MPD5}
 
@@ -318,13 +322,13 @@ group $base7b  4.0 2.5  1 {MENP MB8 MPD5}
 # ==============================================================================
 
 rail [foot MSP] -45.53 45.53 {-44.82 -34.18  -22.0 -21.4  21.4 22.0  34.18 44.82}
-rail [foot MXPa] -23.65 23.65 {-22.94 22.94}
-rail [foot MXPb] -23.65 23.65 {-22.94 22.94}
+rail [foot MXPa] -23.65 23.65 {-22.94 -18.7  18.7 22.94}
+rail [foot MXPb] -23.65 23.65 {-22.94 -18.7  18.7 22.94}
 rail [foot M34P] -24.0 24.0 {-23.7 23.7}
 rail [foot M2Pa] -25.01 25.01
 rail [foot MTPa] -25.05 25.05 {-24.34 24.34}
 rail [foot MTPb] -25.05 25.05 {-24.34 24.34}
-rail $base7a -25.05 27.35 {-24.75 27.05}
+rail $base7a -25.05 25.8 {-24.75 17.5}
 rail $base7b -22.2 22.2 {-5.64 21.9}
 foreach {s p} {-1 P 1 N} {
     rail [foot MCN$p] [expr {$s*47.94}] [expr {$s*30.0}]
@@ -345,8 +349,15 @@ foreach s {-1 1} {
     via [expr {$s*29.4}] [bus MLP] 2 5
     set x [expr {$s*17.5}]
     vw m5 $x [bus MXPa] [expr {$base7a - 0.45}] 1.0
-    foreach y [list [bus MXPa] [bus MXPb] [bus M34P] [bus MTPa] [bus MTPb] [expr {$base7a - 0.45}]] {
+    foreach y [list [bus M34P] [bus MTPa] [bus MTPb] [expr {$base7a - 0.45}]] {
         via $x $y 2 5
+    }
+
+    # the X sinks' own source buses pass x = 17.5, so rows 3a and 3b are
+    # reached a little further out
+    foreach y [list [bus MXPa] [bus MXPb]] {
+        hw m5 $y $x [expr {$s*18.3}] 0.6
+        via [expr {$s*18.3}] $y 2 5
     }
 }
 
@@ -376,9 +387,16 @@ foreach {s p} {-1 P 1 N} {
     via [expr {$s*29.0}] [bus MCN$p] 2 4
     strap MCN$p [columns MCN$p odd] 0 0.6 [expr {$s*57.2}] [expr {$s*26.3}]
 
-    # X sinks, with RZ at the west end of the upper strap
-    source MX${p}a [columns MX${p}a even]
-    source MX${p}b [columns MX${p}b even]
+    # X sinks, with RZ at the west end of the upper strap. Both source buses
+    # join on metal 3 and reach vss through RX.
+    source MX${p}a [columns MX${p}a even] [expr {$s*5.3}]
+    source MX${p}b [columns MX${p}b even] [expr {$s*7.4}]
+    foreach y [list [bus MX${p}a] [bus MX${p}b]] { via [expr {$s*7.6}] $y 2 3 }
+    vw m3 [expr {$s*7.6}] [bus MX${p}a] [bus MX${p}b]
+    set x [get RX$p x]
+    vw m2 $x [get RX$p top] [bus MX${p}a]
+    vw m2 $x [get RX$p bottom] [foot MX${p}b]
+    via $x [foot MX${p}b] 1 2
     strap MX${p}a [columns MX${p}a odd] 0 0.4 [expr {$s*28.7}]
     strap MX${p}b [columns MX${p}b odd] 0 0.4 [expr {$s*24.0}]
     via [expr {$s*28.5}] [get RZ$p top] 2 3 0.3
@@ -637,6 +655,17 @@ via [get RB2 x] [get RB2 top] 2 3
 hw m3 [get RB2 top] [get RB2 x] -21.7
 via -21.7 [get RB2 top] 3 5
 
+# MB0 and MB1 share a source bus and RB0, which reaches the row 7a rail
+# beside them
+source MB1 0 [col MB0 0]
+via 21.0 [expr {$base7a - 0.45}] 2 3
+vw m3 21.0 [expr {$base7a - 0.45}] [get RB0 top]
+hw m3 [get RB0 top] 21.0 [get RB0 x]
+via [get RB0 x] [get RB0 top] 2 3
+hw m2 [get RB0 bottom] 25.5 [get RB0 x]
+vw m2 25.5 [get RB0 bottom] $base7a
+via 25.5 [expr {$base7a - 0.4}] 1 2
+
 foreach {net x top} $lanes {
     set bottom [dict get $tracks7a $net]
     dict lappend ends 7a$net $x
@@ -664,7 +693,7 @@ foreach row {7a 7b} {
 
 set blocks {}
 set outline {1e9 1e9 -1e9 -1e9}
-foreach {name turned} {RGP 0 RGN 0 RZP 0 RZN 0 RNP 0 RNN 0 RDEG 1 RSP 1 RSN 1 RB2 0} {
+foreach {name turned} {RGP 0 RGN 0 RZP 0 RZN 0 RNP 0 RNN 0 RDEG 1 RSP 1 RSN 1 RB2 0 RXP 0 RXN 0 RB0 0} {
     lassign [dict get $table $name] type w l
     set hx [expr {$w/2.0 + 0.18}]
     set hy [expr {$l/2.0 + 0.43 + 0.18}]
