@@ -19,7 +19,7 @@ icmfb   vdd     ibcmfb  50u
 * Buffer stand-ins sit at the S level of a bench replica of M1 at 0.6 mA,
 * so no DC current flows in the input resistors at any corner.
 irep    0       rep     0.6m
-xrep    0       vcmi    rep     rep     sg13_hv_pmos w=200u l=0.5u ng=20
+xrep    0       vcmi    rep     rep     sg13_hv_pmos w=240u l=0.6u ng=24
 ebufp   ap      0       rep     0       1
 ebufn   an      0       rep     0       1
 

@@ -18,7 +18,7 @@ xsink   pd   ib1 0 0 sg13_hv_nmos w=36u l=3u ng=12
 xpd     pd   pd  vdd vdd sg13_hv_pmos w=20u l=1u ng=2
 xpo     vsum pd  vdd vdd sg13_hv_pmos w=20u l=1u ng=2
 vcmi    cmi  0 0.9
-xrep    0    cmi vsum vsum sg13_hv_pmos w=200u l=0.5u ng=20
+xrep    0    cmi vsum vsum sg13_hv_pmos w=240u l=0.6u ng=24
 
 * ==============================================================================
 * HD3 at codes 0 and 9

@@ -142,7 +142,7 @@ C {lab_pin.sym} 380 1430 0 1 {name=l75 lab=ssp}
 C {lab_pin.sym} 380 1460 0 1 {name=l76 lab=vdd}
 T {1 mA S source, 0.8 V overdrive and 0.4 V on RS for noise.
 8 % wider than 20 MB2, for its lower Vds.} 430 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1460 0 0 {name=M1P l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 1460 0 0 {name=M1P l=0.6u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1490 0 1 {name=l77 lab=xdp}
 C {lab_pin.sym} 940 1460 0 0 {name=l78 lab=vcmi}
 C {lab_pin.sym} 980 1430 0 1 {name=l79 lab=sp}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 380 2230 0 1 {name=l113 lab=ssn}
 C {lab_pin.sym} 380 2260 0 1 {name=l114 lab=vdd}
 T {1 mA S source, 0.8 V overdrive and 0.4 V on RS for noise.
 8 % wider than 20 MB2, for its lower Vds.} 430 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 2260 0 0 {name=M1N l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 2260 0 0 {name=M1N l=0.6u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 2290 0 1 {name=l115 lab=xdn}
 C {lab_pin.sym} 940 2260 0 0 {name=l116 lab=vcmi}
 C {lab_pin.sym} 980 2230 0 1 {name=l117 lab=sn}

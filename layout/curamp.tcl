@@ -13,8 +13,8 @@ set size {
     MSP   pmos  10.8  1.0   10
     MZP   pmos  5     1.0   8
     MCPP  pmos  10    0.5   8
-    M1Pa  pmos  10    0.5   10
-    M1Pb  pmos  10    0.5   10
+    M1Pa  pmos  12    0.6   10
+    M1Pb  pmos  12    0.6   10
     MXPa  nmos  3     1.0   6
     MXPb  nmos  3     1.0   6
     M34P  nmos  4     1.0   12
@@ -242,14 +242,15 @@ foreach view [glob -nocomplain curamp.mag curamp.ext curamp_extblock.mag curamp_
 load curamp -force
 box values 0 0 0 0
 
-set row1    0.0
-set row2  -16.99
-set row3a -30.48
-set row3b -37.97
-set row4  -47.46
-set row5  -61.45
-set row6a -75.44
-set row6b -83.93
+set row1     0.0
+set row2   -16.99
+set row2in -17.99
+set row3a  -30.48
+set row3b  -37.97
+set row4   -47.46
+set row5   -61.45
+set row6a  -75.44
+set row6b  -83.93
 set base7a -98.5
 set base7b -111.5
 
@@ -274,12 +275,15 @@ foreach {name x y} $pairs {
 mos MPD6 -23.0 [expr {$row4 - 1.0}]
 mos MPD7  23.0 [expr {$row4 - 1.0}]
 
-# common-centroid rows, ABBA
-foreach {a b row} [list M1Pa M1Na $row2 M2Pa M2Na $row5] {
-    mos $a -20.1 $row
-    mos $b -6.7 $row
-    mos [regsub {a$} $b b] 6.7 $row
-    mos [regsub {a$} $a b] 20.1 $row
+# Common-centroid rows, ABBA, with x of the inner and outer pieces. The
+# input pieces have 12 um fingers and sit 1 um below row 2, so their ring
+# tops and the vcmi gate bar stay level with row 2 and the growth goes into
+# the sp and sn channel.
+foreach {a b row inner outer} [list M1Pa M1Na $row2in 7.2 21.6  M2Pa M2Na $row5 6.7 20.1] {
+    mos $a [expr {-$outer}] $row
+    mos $b [expr {-$inner}] $row
+    mos [regsub {a$} $b b] $inner $row
+    mos [regsub {a$} $a b] $outer $row
 }
 
 # passives
@@ -335,7 +339,8 @@ foreach {s p} {-1 P 1 N} {
     rail [foot ML$p] [expr {$s*53.1}] [expr {$s*29.2}] [list [expr {$s*52.8}] [expr {$s*29.5}]]
     foreach piece {a b} {
         set x [get M1$p$piece x]
-        rail [foot M1$p$piece] [expr {$x - 4.91}] [expr {$x + 4.91}] [list [expr {$x - 4.2}] [expr {$x + 4.2}]]
+        set h [get M1$p$piece halfw]
+        rail [foot M1$p$piece] [expr {$x - $h}] [expr {$x + $h}] [list [expr {$x - $h + 0.71}] [expr {$x + $h - 0.71}]]
     }
 }
 
@@ -418,14 +423,17 @@ foreach piece {M1Pa M1Na M1Nb M1Pb} {
 }
 foreach piece {M1Pa M1Pb} { strap $piece [columns $piece odd] 1.5 0.4 -23.82 23.82 }
 foreach piece {M1Na M1Nb} { strap $piece [columns $piece odd] -1.5 0.4 -23.82 23.82 }
-gate M1Pa -24.5 24.5
+gate M1Pa [col M1Pa 0] [col M1Pb 10]
 
-# sp joins the outer pieces and sn the inner ones, in the channel below
+# sp joins the outer pieces and sn the inner ones, in the channel below.
+# The sp vias sit inside the outer rings, so they drop from a source column
+# to stay clear of the drain strips.
 set ysp -24.6
 set ysn -25.6
-hw m3 $ysp -20.1 20.1
+set xsp [col M1Pb 4]
+hw m3 $ysp [expr {-$xsp}] $xsp
 hw m3 $ysn -9.0 9.0
-foreach {x y} [list -20.1 $ysp 20.1 $ysp -6.7 $ysn 6.7 $ysn] {
+foreach {x y} [list [expr {-$xsp}] $ysp $xsp $ysp -7.2 $ysn 7.2 $ysn] {
     vw m2 $x [bus M1Pa] $y
     via $x $y 2 3
 }
