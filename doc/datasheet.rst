@@ -131,7 +131,7 @@ time, every wake-up meets the wake-up limit.
 
 The figures below are the worst of the five sign-off corners (tt at 3.3 V and
 27 C, ss at 3.0 V and -40 C or 85 C, ff at 3.6 V and -40 C or 85 C), from the
-run of make signoff on commit c53c06c (Section 14). The source column names
+run of make signoff on commit 4d7c821 (Section 14). The source column names
 the netlist that each figure comes from. "Extracted macro" means the
 extraction of the whole drawn macro, top-level wiring included (capacitance
 only), through the reduced netlist that the design notes, Section 5.2,
@@ -146,26 +146,31 @@ Parameter                             Limit          Worst        Corner    Sour
 ===================================== ============== ============ ========= ===============
 Gain error at 1 MHz, transient        0.4 dB         0.032 dB     ss_cold   extracted macro
 Gain error at 1 MHz, every code       0.4 dB         0.032 dB     ss_cold   extracted macro
-Gain error with mismatch (10 seeds)   0.4 dB         0.048 dB     tt        extracted macro
--3 dB bandwidth, lowest code          40 MHz min     86.9 MHz     ss_hot    extracted macro
-Bandwidth spread over codes           1.25 max       1.057        ff_hot    extracted macro
-THD, 5 MHz, 2 Vpp out, 0 dB           -60 dBc        -66.6 dBc    ss_hot    extracted macro
-THD, 5 MHz, 2 Vpp out, 18 dB          -60 dBc        -74.3 dBc    ss_hot    extracted macro
-THD with mismatch, 0 dB (5 seeds)     -60 dBc        -71.4 dBc    tt        extracted macro
-Input noise, 1 to 12 MHz, 18 dB       15 nV/rtHz     14.8 nV/rtHz ss_hot    extracted macro
-Wake-up to 1 % and 10 mV              1000 ns        351.5 ns     ss_cold   extracted macro
-Active power                          30 mW          25.1 mW      tt only   extracted macro
-Power-down current                    2 uA           0.014 uA     ff_hot    extracted macro
+Gain error with mismatch (10 seeds)   0.4 dB         0.054 dB     tt        extracted macro
+-3 dB bandwidth, lowest code          40 MHz min     86.1 MHz     ss_hot    extracted macro
+Bandwidth spread over codes           1.25 max       1.068        ss_hot    extracted macro
+THD, 5 MHz, 2 Vpp out, 0 dB           -60 dBc        -70.3 dBc    ss_hot    extracted macro
+THD, 5 MHz, 2 Vpp out, 18 dB          -60 dBc        -74.1 dBc    ss_hot    extracted macro
+THD with mismatch, 0 dB (5 seeds)     -60 dBc        -76.1 dBc    tt        extracted macro
+Input noise, 1 to 12 MHz, 18 dB       15 nV/rtHz     14.0 nV/rtHz ss_hot    extracted macro
+Wake-up to 1 % and 10 mV              1000 ns        320.5 ns     ss_cold   extracted macro
+Active power                          30 mW          25.7 mW      tt only   extracted macro
+Power-down current                    2 uA           0.015 uA     ff_hot    extracted macro
 Start-up from a supply ramp           0.99 to 1.01   1.00         all       extracted macro
-Phase margin, every loop              45 deg min     51.2 deg     ff_cold   extracted macro
+Phase margin, every loop              45 deg min     48.4 deg     ff_cold   extracted macro
 Model bandwidth error, worst code     10 %           7.5 %        ss_cold   model
 ===================================== ============== ============ ========= ===============
 
-The stretch rows are printed and gate nothing. THD at 0 dB misses the
--70 dBc stretch at the hot corners (-66.6 dBc at ss_hot) and THD at 18 dB
-meets it (-74.3 dBc). The wake-up from the power-down state misses the 300 ns
-stretch at ss_cold (351.5 ns) and meets it at the other four corners
-(249.5 ns at most).
+The stretch rows are printed and gate nothing. THD at 0 dB and at 18 dB
+meets the -70 dBc stretch at every corner (-70.3 and -74.1 dBc at ss_hot).
+The wake-up from the power-down state misses the 300 ns stretch at ss_cold
+(320.5 ns) and meets it at the other four corners (282 ns at most). The
+input noise has a project row of its own at 12.5 nV/rtHz, which is missed
+at tt (12.6), ss_hot (14.0) and ff_hot (13.7 nV/rtHz) and stays on the
+pending list (design notes, Section 7.1). The least phase margin of any
+loop is now the buffer's local loop in the macro at ff_cold, which fell from 54.8 to
+48.4 deg with the change that met the THD stretch (design notes, Section
+7.4).
 
 The project's own rows follow, for the closed loop, the blocks and their
 loops.
@@ -173,33 +178,35 @@ loops.
 ===================================== ============== ============ ========= ===================
 Parameter                             Limit          Worst        Corner    Source
 ===================================== ============== ============ ========= ===================
-Passband peak, 1 and 2 pF             0.5 dB         0.44 dB      ff_hot    extracted macro
-Passband droop to 40 MHz, 1 and 2 pF  1.0 dB         0.83 dB      ss_hot    extracted macro
-Gain margin, differential loop        10 dB min      12.0 dB      ff_cold   extracted macro
-Least abs(1 + T), differential loop   0.7 min        0.637        ff_hot    extracted (unmet)
-Closed-loop excess over the loop      0.3 dB         0.36 dB      ss_hot    extracted (unmet)
-Power-down current, pins held         2 uA           0.014 uA     ff_hot    extracted macro
-Output release from each rail         20 mV          0.95 mV      ff_hot    extracted macro
-Buffer output impedance, 1 MHz        2 ohm          1.37 ohm     ss_hot    extracted inbuf
-Buffer output impedance, 100 MHz      10 ohm         14.3 ohm     ss_hot    extracted (unmet)
+Passband peak, 1 and 2 pF             0.5 dB         0.43 dB      ff_hot    extracted macro
+Passband droop to 40 MHz, 1 and 2 pF  1.0 dB         0.86 dB      ss_cold    extracted macro
+Gain margin, differential loop        10 dB min      12.0 dB      ff_hot    extracted macro
+Least abs(1 + T), differential loop   0.7 min        0.634        ff_hot    extracted (unmet)
+Closed-loop excess over the loop      0.3 dB         0.38 dB      ss_hot    extracted (unmet)
+Input noise, margin row               12.5 nV/rtHz   14.0 nV/rtHz ss_hot    extracted (unmet)
+Power-down current, pins held         2 uA           0.016 uA     ff_hot    extracted macro
+Output release from each rail         20 mV          0.83 mV      ff_hot    extracted macro
+Buffer output impedance, 1 MHz        2 ohm          1.03 ohm     ss_hot    extracted inbuf
+Buffer output impedance, 100 MHz      10 ohm         13.9 ohm     ss_hot    extracted (unmet)
 Buffer gain error, 0 dB load          0.02 dB        0.016 dB     ff_cold   extracted inbuf
-Buffer gain error, 18 dB load         0.02 dB        0.013 dB     ss_hot    extracted inbuf
-Buffer trough margin                  0.25 V min     0.273 V      ff_hot    extracted inbuf
-Buffer loop margin, 18 dB / 0 dB      45 deg min     61.2 deg     ff_cold   extracted inbuf
-Switch arm HD3, codes 0 and 9         -80 dBc        -82.7 dBc    ff_hot    extracted srn
+Buffer gain error, 18 dB load         0.02 dB        0.008 dB     ff_cold    extracted inbuf
+Buffer trough margin                  0.25 V min     0.335 V      ff_hot    extracted inbuf
+Buffer loop margin, 18 dB / 0 dB      45 deg min     53.1 deg     ff_cold   extracted inbuf
+Switch arm HD3, codes 0 and 9         -80 dBc        -84.1 dBc    ff_hot    extracted srn
 Unit quantisation gain error          0.05 dB        0.017 dB     tt        extracted srn
-Amplifier loop margins (four loops)   45 deg min     51.3 deg     ff_cold   extracted amp
-Amplifier DC loop gain                60 dB min      66.2 dB      ff_hot    extracted amp
+Amplifier loop margins (four loops)   45 deg min     51.4 deg     ff_cold   extracted amp
+Amplifier DC loop gain                60 dB min      64.8 dB      ff_hot    extracted amp
 Amplifier open-loop HD3               -56 dBc        -64.7 dBc    ss_hot    extracted amp
-Model passband error, 1 to 40 MHz     0.3 dB         0.14 dB      ss_hot    model
+Model passband error, 1 to 40 MHz     0.3 dB         0.15 dB      ss_hot    model
 THD of the resistor-only deck         -100 dBc       -183.5 dBc   tt        resistors only
 ===================================== ============== ============ ========= ===================
 
-Three rows are not met. The buffer output impedance at 100 MHz serves the
-gain, bandwidth and THD rows, and the least abs(1 + T) and the closed-loop
-excess serve the passband rows, all of which are met at every corner. Each
-stays on the pending list with its best figure (design notes, Sections 2.5,
-2.13 and 2.17). "Extracted amp" means curamp and cmfb each from its own
+Four rows are not met. The buffer output impedance at 100 MHz serves the
+gain, bandwidth and THD rows, the least abs(1 + T) and the closed-loop
+excess serve the passband rows, all of which are met at every corner, and
+the noise margin row holds 2.5 nV/rtHz under the specification's noise row,
+which is met. Each stays on the pending list with its best figure (design
+notes, Sections 2.5, 2.13, 2.18 and 7.1). "Extracted amp" means curamp and cmfb each from its own
 extraction, with no wiring between them.
 
 The model testbench prints, beside its rows, the model's own figures at each
@@ -210,26 +217,26 @@ same run.
 Model figure                                Worst        Corner
 =========================================== ============ =======
 Gain error at 1 MHz, every code             0.032 dB     ss_cold
-Lowest -3 dB bandwidth                      84.5 MHz     ss_hot
-Group-delay error at 30 MHz                 0.19 ns      ss_hot
-Loop gain error at 40 MHz, codes 0 and 9    0.056 dB     ss_hot
-Input noise, 1 to 12 MHz, 18 dB             15.1 nV/rtHz ss_hot
-Wake-up from the power-down state, code 0   352 ns       ss_cold
+Lowest -3 dB bandwidth                      83.5 MHz     ss_hot
+Group-delay error at 30 MHz                 0.20 ns      ss_hot
+Input noise, 1 to 12 MHz, 18 dB             14.3 nV/rtHz ss_hot
+Wake-up from the power-down state, code 0   321.5 ns     ss_cold
 =========================================== ============ =======
 
 The model testbench's own transistor runs differ from the rows' testbenches
 in one way that shows here: its noise average over 1 to 12 MHz is taken on
 log-spaced points, so it reads up to 0.5 nV/rtHz above the noise row's linear
-average at the same corner.
+average at the same corner. The model's loop-gain error at 40 MHz, given
+in earlier versions of this table, was not read from this run.
 
 7. Typical curves
 =================
 
 The gain at every code and the wake-up at tt come from transistor runs of
 the extracted macro, written by ``doc/plots.py`` from the tt runs of the run
-of make signoff on commit c53c06c. The noise density at tt comes from the
+of make signoff on commit 4d7c821. The noise density at tt comes from the
 transistor and model runs of the model testbench that ``make records`` made
-on the extracted core before the top level was drawn (Section 8).
+on the whole extracted macro on the same commit (Section 8).
 
 .. image:: response.png
 
@@ -252,10 +259,9 @@ afresh with ``signoff sim signoff/rumba_gain.toml model --corner CORNER`` and
 then runs ``rumba/records.py``, which writes the figures to ``doc/im3.csv``,
 ``doc/thd.csv`` and ``doc/burst.csv`` and one plot each. Each file's header
 names the corners and the run that made the parameters. Every figure in this
-section comes from the model. The records were made on commit 9de7f45, with
-the model fitted on the extracted core before the top level was drawn, and
-were not regenerated on the whole drawn macro; the model rows of Section 6,
-which CI runs, are fitted on the whole macro.
+section comes from the model, fitted on the whole extracted macro. The
+records were made on commit 4d7c821, after the noise and THD changes of the
+design notes, Section 7.
 
 Two tones 1 MHz apart, each 1 Vpp differential at the output (2 Vpp together),
 are swept from 2 to 40 MHz at 0 and 18 dB. The larger third-order product is
@@ -263,24 +269,27 @@ given against one tone.
 
 .. image:: im3.png
 
-At tt the products lie between -75.8 and -70.8 dBc from 2 to 40 MHz for
-0 dB, and between -94.4 and -73.3 dBc for 18 dB. At ss_hot they lie between
--71.2 and -64.8 dBc for 0 dB and between -87.3 and -66.3 dBc for 18 dB. The products rise with
+At tt the products lie between -82.9 and -73.3 dBc from 2 to 40 MHz for
+0 dB, and between -94.7 and -73.7 dBc for 18 dB. At ss_hot they lie between
+-77.5 and -66.4 dBc for 0 dB and between -87.7 and -66.1 dBc for 18 dB. The products rise with
 frequency because the loop gain that suppresses the amplifier's own
 distortion falls, and at 18 dB, where the buffer and input arms see a small
 input, that is nearly all of them. One transistor two-tone run on the
-extracted core at tt, code 0, with tones at 20 and 21 MHz (make im3-anchor,
-benches/im3_anchor.sp) gave -72.00 dBc where the model gives -73.85 dBc, so
-the model reads 1.85 dB low there. The difference is written in the record's
-header.
+whole extracted macro at tt, code 0, with tones at 20 and 21 MHz (make
+im3-anchor, benches/im3_anchor.sp) gave -71.98 dBc where the model gives
+-78.00 dBc, so the model reads 6.0 dB low there, against 1.85 dB before the
+change. The model's third-order terms are fitted at 5 MHz alone, where the
+buffer now sets most of the distortion; the cause of the larger difference
+at 20 MHz was not traced. The difference is written in the record's
+header, and the IM3 figures above 5 MHz must be read with it.
 
 A single tone at 2 Vpp differential output is swept from 1 to 20 MHz.
 
 .. image:: thd.png
 
-At 5 MHz the model gives -72.3 dBc (0 dB) and -80.4 dBc (18 dB) at tt, and
--67.1 and -73.3 dBc at ss_hot, where the THD rows give -66.6 and -74.3 dBc
-on the transistors. At 20 MHz it gives -60.0 and -60.9 dBc at ss_hot. The
+At 5 MHz the model gives -77.2 dBc (0 dB) and -80.7 dBc (18 dB) at tt, and
+-71.0 and -73.6 dBc at ss_hot, where the THD rows give -70.3 and -74.1 dBc
+on the transistors. At 20 MHz it gives -61.2 and -60.9 dBc at ss_hot. The
 specification sets THD at 5 MHz only.
 
 In the burst record en is high for 1.6 us of every 3.2 us, and the code
@@ -292,13 +301,13 @@ judges it (1 % amplitude, 10 mV common mode, 1 us limit).
 .. image:: burst.png
 
 Every one of the twelve wake-ups (six bursts at each corner) meets the limit.
-The first, from the power-down operating point, takes 159 ns at tt and
-185.5 ns at ss_hot, the common mode setting the time. In the later bursts the
+The first, from the power-down operating point, takes 177.5 ns at tt and
+263 ns at ss_hot, the common mode setting the time. In the later bursts the
 floating outputs have hardly moved during the 1.6 us off time, and the signal
-sets the time: 92.5 ns at tt and 96 ns at ss_hot. The model's wake-up does
+sets the time: 93 ns at tt and 183.5 ns at ss_hot. The model's wake-up does
 not depend on the code (Section 11), and how far the circuit's outputs drift
 in a short power-down was not simulated. The mean supply power over the
-record is 12.6 mW at tt and 10.8 mW at ss_hot, half of the active power at
+record is 12.8 mW at tt and 10.6 mW at ss_hot, half of the active power at
 50 % duty.
 
 9. Layout
@@ -404,24 +413,25 @@ names are those of the drawn macro. Each block has its own sign-off
 configuration with DRC, LVS and one row on the extracted block, and the macro
 has one more with DRC, LVS, the LEF check and its gain row on Magic's full
 extraction. The sizes and the extracted wiring capacitance below come from
-those configurations in the run of make signoff on commit 2e904a9, where
+those configurations in the run of make signoff on commit 4d7c821, where
 each ended SIGNOFF PASS.
 
 ========== ================================================================ =============== ============
 Block      Function                                                         Size (um)       Wiring (fF)
 ========== ================================================================ =============== ============
-inbuf      two PMOS super-source followers, input common-mode sense         319.2 x 157.4   1723
+inbuf      two PMOS super-source followers, input common-mode sense         319.2 x 157.4   1749
 srn        one side's switched rppd network and Rf (two instances)          187.8 x 81.7    1745
-curamp     common-gate input stage, Z branch, second stage                  138.2 x 120.7   1048
+curamp     common-gate input stage, Z branch, second stage                  138.2 x 120.7   1084
 cmfb       output and Z common-mode loops                                   113.9 x 36.2    246
 bias       constant-gm generator with start-up and power-down               151.0 x 33.0    245
-rumba_gain the whole macro, blocks and top-level wiring                     494.0 x 453.9   8338
+rumba_gain the whole macro, blocks and top-level wiring                     494.0 x 453.9   8401
 ========== ================================================================ =============== ============
 
 The current amplifier's input device M1 is the same device as the buffer's
-follower (200 um by 0.5 um) at the same 0.6 mA, with its gate at the input
-common mode, so the summing node sits within a few millivolts of the buffer
-output. The local feedback device M3 absorbs the signal current, and its
+follower (240 um by 0.6 um) at nearly the same current, with its gate at
+the input common mode, so the summing node sits 4 to 11 mV below the buffer
+output (design notes, Section 7.3). The S sources and the X sinks are
+degenerated by 400 and 600 ohm for lower noise. The local feedback device M3 absorbs the signal current, and its
 mirror drives the high-impedance node Z, which the second stage turns into the
 output voltage. Miller capacitors (0.49 pF) run from each output to its own Z
 node through 1.86 kohm nulling resistors. The output common mode is trimmed through the PMOS loads, and the Z common
@@ -479,14 +489,14 @@ both of its ends give the injections in Norton form.
 ================================
 
 The figures of this datasheet come from the run of make signoff on commit
-c53c06c, which took 25 minutes on 8 cores. The configurations of the five
-blocks and of the whole macro ended SIGNOFF PASS. rumba_gain.toml ended
-SIGNOFF FAIL: its spec check passed 42 of 45 items, and the closed-loop
-excess row, which that run found unmet, was not yet on the pending list. It
-is now, beside buffer_zout_hf (14.3 ohm at ss_hot against the plan's 10 ohm)
-and loop_distance (a least abs(1 + T) of 0.637 at ff_hot against 0.7). Its
-faults check passed 2 of 3 and failed srn_r0_unit_count, whose runs give no
-value because the reduced netlist does not match the patched schematic; srn's
-own LVS catches that patch. With those items on the pending list CI ends
-SIGNOFF OPEN. A release allows nothing open, so no release was attempted on
-the drawn macro.
+4d7c821, which took 36 minutes on 8 cores beside other work. The
+configurations of the five blocks and of the whole macro ended SIGNOFF PASS.
+rumba_gain.toml ended SIGNOFF OPEN: its spec check passed 42 of 46 items,
+and the four that failed are on the pending list: buffer_zout_hf (13.9 ohm
+at ss_hot against the plan's 10 ohm), loop_distance (a least abs(1 + T) of
+0.634 at ff_hot against 0.7), cl_excess (0.380 dB at ss_hot against 0.3 dB)
+and noise_margin (14.0 nV/rtHz at ss_hot against 12.5). Its faults check
+passed 2 of 3 and failed srn_r0_unit_count, whose runs give no value because
+the reduced netlist does not match the patched schematic; srn's own LVS
+catches that patch. A release allows nothing open, so no release was
+attempted on the drawn macro.
