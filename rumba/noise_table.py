@@ -19,23 +19,26 @@ from . import crossing
 from .headroom import subcircuits, TOP
 from .waveform import MeasureError
 
-STIMULUS = """
-.include {benches}/fixture.inc
-.include {benches}/code.inc
-.param code=9
-vdiff   vd   0 dc 0 ac 1
-einp    sinp cm vd 0  0.5
-einn    sinn cm vd 0 -0.5
-vcm     cm   0 dc 0.9
-ven     en   0 {{vdd}}
+CONTROL = """
 .control
-noise v(outp, outn) vdiff lin 111 1meg 12meg 1
+{sweep} 1
 setplot noise1
 set filetype=ascii
 write sources.raw
 .endc
 .end
 """
+
+
+def stimulus():
+    """The noise testbench up to its control block, and its own sweep with
+    one summary point per generator, so the table cannot drift from the row."""
+    text = (crossing.ROOT / "benches/noise.sp").read_text()
+    head, found, control = text.partition(".control")
+    sweep = re.search(r"^noise\s.*$", control, re.M)
+    if not found or not sweep:
+        raise MeasureError("benches/noise.sp: no .control block with a noise sweep")
+    return head + CONTROL.format(sweep=sweep.group(0).strip())
 
 
 def read_raw(path):
@@ -84,7 +87,7 @@ def labels(path):
 
 
 def table(point, out):
-    deck = crossing.header(point) + crossing.cells() + STIMULUS.format(benches=crossing.ROOT / "benches")
+    deck = crossing.header(point) + crossing.cells() + stimulus()
     folder = out / point
     crossing.run(deck, folder)
     vectors = read_raw(folder / "sources.raw")

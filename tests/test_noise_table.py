@@ -74,3 +74,11 @@ def test_short_values_fail(tmp_path):
     path.write_text(RAW.rsplit("\t", 1)[0] + "\n")
     with pytest.raises(MeasureError):
         read_raw(path)
+
+
+def test_stimulus_takes_the_rows_sweep():
+    from rumba.noise_table import stimulus
+    deck = stimulus()
+    assert "vdiff   vd   0 dc 0 ac 1" in deck
+    assert "\nnoise v(outp, outn) vdiff lin 111 1meg 12meg 1\n" in deck
+    assert deck.count(".control") == 1
