@@ -490,7 +490,8 @@ that the output impedance at 100 MHz depends on, and the source was raised to
 1.6 mA to pay for the rest; the gain trim resistor was re-centred (31 to
 41 kohm) for the lower conductance, and the cascode bias reshaped so that
 MCP keeps 50 mV at ff_hot. curamp's M1 followed to 240 um / 0.6 um as the
-follower's replica. On the schematic the 0 dB THD went from -66.8 to -70.6 dBc
+follower's replica. On the schematic (thd_0db through
+python3 -m rumba.crossing on commit 708e1d1 against 4db772b) the 0 dB THD went from -66.8 to -70.6 dBc
 at ss_hot and from -66.8 to -72.1 dBc at ff_hot, and the buffer's loop
 margin fell by 7 to 9 deg (47.5 deg at ff_cold, the least).
 
@@ -947,8 +948,9 @@ power and the rppd resistors 25.7 %. Each S side fell from 3.99 to
 
 The current sources and sinks that reach S, X and Z were degenerated where
 the headroom allowed. Each attempt below was run on the macro schematic at
-ss_hot, 18 dB code, with the other rows' testbenches at tt, ss_hot and
-ff_hot.
+ss_hot, 18 dB code (python3 -m rumba.crossing noise, on working copies
+between commits 4db772b and 0051dc5), with the other rows' testbenches at
+tt, ss_hot and ff_hot.
 
 ====================================================== ============ =============================================
 Change                                                 Noise        Outcome
@@ -976,8 +978,9 @@ with its best figure.
 
 Section 2.19 gives the cause and the change. The attempts on the buffer
 alone used a copy of the buffer testbench with the 0 dB load and an ideal
-virtual ground; those on the macro used thd_0db on the schematic, both at
-ss_hot unless named.
+virtual ground; those on the macro used thd_0db on the schematic
+(python3 -m rumba.crossing), both at ss_hot unless named, on working copies
+between commits 4db772b and 73707a8.
 
 =========================================== =================== ========================================
 Change                                      HD3 or THD          Outcome
@@ -1001,8 +1004,9 @@ A folded follower drain was not simulated.
 With the follower resized and M1 still at 200 um / 0.5 um, S sat 14 to 21 mV
 below the buffer output (schematic, inputs at 0.9 V, codes 0 and 9). With M1
 resized as the follower's replica it sits 4.0 to 10.7 mV below (tt 6.0,
-ss_cold 6.1, ss_hot 10.7, ff_cold 4.0, ff_hot 5.6 mV), against 1.0 to 5.1 mV
-before the change. The rest is M1's current: the degenerated X sinks carry
+ss_cold 6.1, ss_hot 10.7, ff_cold 4.0, ff_hot 5.6 mV; an operating point of
+a copy of the noise testbench on the schematic of commit 708e1d1), against
+1.0 to 5.1 mV before the change (the design review's runs). The rest is M1's current: the degenerated X sinks carry
 0.558 mA at tt and 0.545 mA at ss_hot, 4 to 7 % under the follower's
 0.587 mA. No row judges the tracking; the offset drives a common-mode current
 of at most 21 uA into each S at the 18 dB code, which M3 absorbs. Trimming the
