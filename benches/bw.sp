@@ -1,7 +1,8 @@
 * bw.sp   Rumba-Gain -3 dB bandwidth, every code
 * ------------------------------------------------------------------------------
 * The -3 dB figures are taken at 2 pF per output. The passband droop and peak
-* are also taken at 1 pF, because a lighter load raises the peak.
+* are also taken at 1 pF, because a lighter load deepens the droop. It does not
+* raise the peak.
 
 .include fixture.inc
 .include code.inc

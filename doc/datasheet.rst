@@ -13,9 +13,10 @@ Rumba-Gain is a fully differential programmable-gain amplifier hard macro for
 the analog front end of a VDSL receiver, between the line interface and a
 12-bit ADC. It is built on IHP SG13G2 with sg13_hv MOS devices, rppd resistors
 and MIM capacitors, for a 3.0 to 3.6 V supply and -40 to 85 C. The gain is set
-from 0 to 18 dB in 2 dB steps by a thermometer code. The -3 dB bandwidth
-stays above 85 MHz at every code and corner, and up to 40 MHz the response
-stays within 0.45 dB above and 0.85 dB below its 1 MHz gain.
+from 0 to 18 dB in 2 dB steps by a thermometer code. With 2 pF per output,
+the -3 dB bandwidth stays above 85 MHz at every code. With 1 to 2 pF per
+output, the response up to 40 MHz stays within 0.45 dB above and 0.86 dB
+below its 1 MHz gain. Both hold at the five sign-off corners of Section 6.
 
 The macro is an inverting resistor-feedback PGA around a current amplifier with
 a low input impedance. Each input drives a PMOS super-source-follower buffer.
@@ -246,9 +247,8 @@ on the whole extracted macro on the same commit (Section 8).
 
 Up to 40 MHz the response stays within the passband rows of Section 6. The
 differential loop crosses over near 55 MHz at tt with its pole pair damped,
-so the gain rolls off without a peak above the passband, and the droop at
-40 MHz is largest at ss_hot with 1 pF per output, where the crossover is
-lowest.
+so the gain rolls off without a peak above the passband. The droop at
+40 MHz, run with 1 and 2 pF per output, is largest at ss_cold (Section 6).
 
 8. Model records
 ================
@@ -357,10 +357,17 @@ builds (benches/testbench.inc).
       vdd 3.0 to 3.6 V, vss ground
 
 The inputs must sit at a common mode of 0.9 V from a source of 50 ohm per side
-or less; the input buffers draw no DC current. Each output drives up to 2 pF
+or less; the input buffers draw no DC current. Each output drives 1 to 2 pF
 of ADC sampling capacitance. vocm is a reference input that draws no DC
 current, and it may come from the ADC's reference through 1 kohm. The code
 and enable pins are CMOS inputs at vdd.
+
+The -3 dB bandwidth figure holds with 2 pF per output, and the passband
+figures with 1 to 2 pF. With a lighter load the closed-loop response rolls
+off earlier. Copies of the bw testbench with the load capacitors changed were
+run on the extracted macro at commit f37a512, codes 0 and 9. At ss_cold,
+1 pF per output put the bandwidth below 85 MHz, and 0.9 pF or less put the
+droop at 40 MHz above 0.86 dB.
 
 11. Behavioural model
 =====================
@@ -395,7 +402,10 @@ from .noise at codes 0 and 9, the lags from a wake-up transient at code 0
 from the power-down operating point, the output leakage from an AC run in
 power-down, and idd from the operating point. It then runs the model through
 the same testbenches and prints the worst per-code bandwidth error and the
-largest passband magnitude error from 1 to 40 MHz as the model rows.
+largest passband magnitude error from 1 to 40 MHz as the model rows. The
+model is fitted and compared at 2 pF per output. Its loop gain has no load
+term, so it cannot follow the earlier roll-off of the transistors at lighter
+loads.
 
 The closed loop has three poles per code, one more than the specification's
 description of the model. With T an integrator times one pole, fitted on the

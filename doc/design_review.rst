@@ -276,3 +276,9 @@ was eased. The table gives each case with the fix and the run that covers it.
      - ``model`` testbench, row ``model_passband`` (passband magnitude error
        from 1 to 40 MHz) beside ``model_bandwidth``, every corner; one
        transistor two-tone run beside the IM3 record.
+   * - 20
+     - The datasheet gave 85 MHz and the passband for loads up to 2 pF.
+       Lighter loads roll off earlier.
+     - minor
+     - Bandwidth stated at 2 pF, passband at 1 to 2 pF.
+     - ``bw`` testbench at 1 and 2 pF.
