@@ -69,7 +69,7 @@ vocm       in        bottom Metal4      41.7             output common-mode refe
 en         in        bottom Metal3      -132             high: active, low: power-down (CMOS, vdd)
 g0 to g8   in        bottom Metal3      -150 to -134     thermometer gain code (CMOS, vdd), g0 first, 2 um pitch
 vdd        supply    both   TopMetal2   -232, 232        3.0 to 3.6 V, 6 um straps
-vss        supply    both   TopMetal2   -242, 242        ground, 6 um straps
+vss        supply    both   TopMetal2   -243, 243        ground, 6 um straps
 ========== ========= ====== =========== ================ ====================================================
 
 4. Gain code
@@ -323,8 +323,9 @@ drops to curamp in the gap between the two srn, so S stays short and equal on
 both sides and the code bus never runs beside it. The outputs drop to their
 pins on TopMetal2, and each Rf return crosses under curamp on TopMetal1 to
 the opposite side channel. The side channels also carry ap and an, the code
-bus and en, and the vdd and vss straps on TopMetal2, from which every block
-is fed on TopMetal1 or Metal5.
+bus and en, and the vdd and vss straps on TopMetal2, 6 um wide and 5 um
+apart (the kit's rule TM2.bR), from which every block is fed on TopMetal1 or
+Metal5.
 
 .. image:: layout_rumba_gain.png
 

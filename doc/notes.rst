@@ -730,6 +730,12 @@ curamp on TopMetal1 to the opposite side channel. The code bus runs on Metal2
 across and Metal3 up and down, out of each srn's lower edge to the side
 channels and along the bottom edge, where both sides meet. vdd and vss run up
 both side channels on TopMetal2 and reach every block on TopMetal1 or Metal5.
+Their straps are 6 um wide, 5 um apart and 5 um from the Rf returns, the
+space the kit's rule TM2.bR asks beside a TopMetal2 line over 5 um wide on
+a run over 50 um. The kit's deck, as the macro's configuration runs it,
+reports no TM2.bR space between two lines that are both that wide (its
+check pairs the layer with its own wide part), so only the track positions
+in the script hold this space.
 The script writes the LEF with Magic's lef write, keeping 1 um of each pin
 at the edge and blocking the rest, and the macro's configuration
 (signoff/macro.toml) checks DRC, LVS of the flattened macro against the

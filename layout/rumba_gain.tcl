@@ -25,12 +25,15 @@ set xbus     210.0
 set ybottom  3.0
 set ychannel 203.0
 
-# side channel tracks, mirrored on the right
+# side channel tracks, mirrored on the right. The vdd and vss straps, 6 um
+# wide and the height of the macro, stand 5 um apart and 5 um from the Rf
+# returns: the least TopMetal2 space beside a line over 5 um wide on a run
+# over 50 um (TM2.bR).
 set xibuf    219.4
 set xinput   221.0
 set xreturn  223.0
 set xvdd     232.0
-set xvss     242.0
+set xvss     243.0
 set edge     247.0
 set strap    6.0
 
