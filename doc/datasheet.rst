@@ -424,8 +424,9 @@ names are those of the drawn macro. Each block has its own sign-off
 configuration with DRC, LVS and one row on the extracted block, and the macro
 has one more with DRC, LVS, the LEF check and its gain row on Magic's full
 extraction. The sizes and the extracted wiring capacitance below come from
-those configurations in the run of make signoff on commit 4d7c821, where
-each ended SIGNOFF PASS.
+those configurations in the run of make signoff on commit 4d7c821, the
+macro's from the run of signoff/macro.toml on commit 18f03b0, where each
+ended SIGNOFF PASS.
 
 ========== ================================================================ =============== ============
 Block      Function                                                         Size (um)       Wiring (fF)
@@ -435,7 +436,7 @@ srn        one side's switched rppd network and Rf (two instances)          187.
 curamp     common-gate input stage, Z branch, second stage                  138.2 x 120.7   1084
 cmfb       output and Z common-mode loops                                   113.9 x 36.2    246
 bias       constant-gm generator with start-up and power-down               151.0 x 33.0    245
-rumba_gain the whole macro, blocks and top-level wiring                     494.0 x 453.9   8401
+rumba_gain the whole macro, blocks and top-level wiring                     494.0 x 453.9   8397
 ========== ================================================================ =============== ============
 
 The current amplifier's input device M1 is the same device as the buffer's
